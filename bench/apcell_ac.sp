@@ -1,0 +1,192 @@
+* apcell_ac  one all-pass cell inside a short chain, states and trim codes
+* ---------------------------------------------------------------------------
+* apcell_ac.sp  one cell in a chain, per-state gain and delay
+* ---------------------------------------------------------------------------
+* A 50 ohm source drives a bypassed cell, whose link feeds the cell under
+* test; a bypassed cell and the terminator load it. The cell's transfer is
+* the current out of its dout over the current into its lin, read by two
+* 0 V probes. Group delay is the phase step over +/-10 MHz.
+
+.param llink = 2.4n
+.param l24   = 0.356n
+.param l12   = 0.172n
+
+* ---------------------------------------------------------------------------
+* Supply, stimulus and bias
+* ---------------------------------------------------------------------------
+Vdd     vdd   0     {vdd}
+Vsrc    src   0     dc 0 ac 1
+Rsrc    src   a_lin 50
+Iba     vdd   a_ib  50u
+Ibd     vdd   d_ib  50u
+Ibb     vdd   b_ib  50u
+Ibt     vdd   t_ib  50u
+
+* ---------------------------------------------------------------------------
+* Controls: neighbours bypassed at code 16, cell under test set below
+* ---------------------------------------------------------------------------
+Vhi     hi    0     {vdd}
+Vd12    d_d12 0     0
+Vd24    d_d24 0     0
+Vt0     d_t0  0     0
+Vt1     d_t1  0     0
+Vt2     d_t2  0     0
+Vt3     d_t3  0     0
+Vt4     d_t4  0     {vdd}
+
+* ---------------------------------------------------------------------------
+* Chain
+* ---------------------------------------------------------------------------
+Xa      a_lin a_dout a_g a_s1 a_s2 0 0 0 0 0 0 hi a_ib vdd 0 apcell
+Xa24    a_s1  a_s2  coil lval={l24}
+Xa12    a_s2  0     coil lval={l12}
+Xla     a_dout d_lp coil lval={llink}
+Vin     d_lp  d_lin 0
+Xd      d_lin d_dout d_g d_s1 d_s2 d_d12 d_d24 d_t0 d_t1 d_t2 d_t3 d_t4 d_ib vdd 0 apcell
+Xd24    d_s1  d_s2  coil lval={l24}
+Xd12    d_s2  0     coil lval={l12}
+Vout    d_dout d_lo 0
+Xld     d_lo  b_lin coil lval={llink}
+Xb      b_lin b_dout b_g b_s1 b_s2 0 0 0 0 0 0 hi b_ib vdd 0 apcell
+Xb24    b_s1  b_s2  coil lval={l24}
+Xb12    b_s2  0     coil lval={l12}
+Xlb     b_dout t_lin coil lval={llink}
+Xt      t_lin t_g   t_ib vdd 0 term
+
+* ---------------------------------------------------------------------------
+* Tap inputs, deselected (transistor stand-ins, tail off)
+* ---------------------------------------------------------------------------
+XTa     vdd a_g  a_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XTaoff  a_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTd     vdd d_g  d_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XTdoff  d_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTb     vdd b_g  b_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XTboff  b_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTt     vdd t_g  t_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XTtoff  t_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+set num_threads=1
+op
+let vhi = v(hi)
+set vh = $&vhi
+let gm1  = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gmb1 = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gmbs]
+let gds1 = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gds]
+let gm2  = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gm]
+let gmb2 = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gmbs]
+let gds2 = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gds]
+let ratio_dev = gm1/(gm2 + gmb2)
+echo "gm1_ms = $&gm1"
+echo "gm2_ms = $&gm2"
+echo "gmb2_ms = $&gmb2"
+echo "ratio_device = $&ratio_dev"
+set gm1 = $&gm1
+set gmb1 = $&gmb1
+set gds1 = $&gds1
+set gm2 = $&gm2
+set gmb2 = $&gmb2
+set gds2 = $&gds2
+
+* Frequency grid: 3.09 to 4.81 GHz in 10 MHz steps, so 3.1, 4.0 and 4.8 GHz
+* sit at points 1, 91 and 171 with a neighbour on either side.
+
+* ---------------------------------------------------------------------------
+* States at code 16
+* ---------------------------------------------------------------------------
+foreach state 0 12 24
+  if $state = 12
+    alter vd12 dc = $vh
+    alter vd24 dc = 0
+  else
+    alter vd12 dc = 0
+    if $state = 24
+      alter vd24 dc = $vh
+    else
+      alter vd24 dc = 0
+    end
+  end
+  ac lin 173 3.09e9 4.81e9
+  let h = i(vout)/i(vin)
+  let m1 = db(h[1])
+  let m91 = db(h[91])
+  let m171 = db(h[171])
+  let g1 = -ph(h[2]/h[0])/1.2566370614e8*1e12
+  let g91 = -ph(h[92]/h[90])/1.2566370614e8*1e12
+  let g171 = -ph(h[172]/h[170])/1.2566370614e8*1e12
+  echo "state{$state}_h_db_3p1 = $&m1"
+  echo "state{$state}_h_db_4p0 = $&m91"
+  echo "state{$state}_h_db_4p8 = $&m171"
+  echo "state{$state}_gd_ps_3p1 = $&g1"
+  echo "state{$state}_gd_ps_4p0 = $&g91"
+  echo "state{$state}_gd_ps_4p8 = $&g171"
+  set gd{$state} = "$&g91"
+  set hm{$state} = "$&m91"
+  if $state = 0
+    let id1 = $gm1*(v(d_g) - v(d_s1)) - $gmb1*v(d_s1) + $gds1*(v(xd.cd) - v(d_s1))
+    let id2 = $gm2*(v(xd.i) - v(xd.vg2)) + $gmb2*v(xd.i) + $gds2*(v(xd.i) - v(xd.d2))
+    let ratio_eff = mag(id1[91]/id2[91])
+    echo "ratio_effective = $&ratio_eff"
+    let gr1 = v(d_g)[1]/v(xd.i)[1]
+    let gr171 = v(d_g)[171]/v(xd.i)[171]
+    let grm1 = mag(gr1)
+    let grm171 = mag(gr171)
+    let grp1 = ph(gr1)*57.29577951
+    let grp171 = ph(gr171)*57.29577951
+    echo "vg_vi_mag_3p1 = $&grm1"
+    echo "vg_vi_mag_4p8 = $&grm171"
+    echo "vg_vi_deg_3p1 = $&grp1"
+    echo "vg_vi_deg_4p8 = $&grp171"
+  end
+end
+let step12 = $gd12 - $gd0
+let step24 = $gd24 - $gd0
+echo "step12_ps = $&step12"
+echo "step24_ps = $&step24"
+let spread = max(max($hm0, $hm12), $hm24) - min(min($hm0, $hm12), $hm24)
+echo "state_spread_db = $&spread"
+
+* ---------------------------------------------------------------------------
+* State ratio r = |H24 / H0| and its tilt at codes 0, 16, 31
+* ---------------------------------------------------------------------------
+alter vd12 dc = 0
+foreach code 0 16 31
+  if $code = 0
+    alter vt0 dc = 0
+    alter vt1 dc = 0
+    alter vt2 dc = 0
+    alter vt3 dc = 0
+    alter vt4 dc = 0
+  end
+  if $code = 16
+    alter vt4 dc = $vh
+  end
+  if $code = 31
+    alter vt0 dc = $vh
+    alter vt1 dc = $vh
+    alter vt2 dc = $vh
+    alter vt3 dc = $vh
+    alter vt4 dc = $vh
+  end
+  alter vd24 dc = 0
+  ac lin 173 3.09e9 4.81e9
+  let h0 = i(vout)/i(vin)
+  let h0lo = mag(h0[1])
+  let h0hi = mag(h0[171])
+  set h0lo = "$&h0lo"
+  set h0hi = "$&h0hi"
+  alter vd24 dc = $vh
+  ac lin 173 3.09e9 4.81e9
+  let h24 = i(vout)/i(vin)
+  let rlo = db(mag(h24[1])/$h0lo)
+  let rhi = db(mag(h24[171])/$h0hi)
+  let tilt = rhi - rlo
+  echo "r_db_3p1_code{$code} = $&rlo"
+  echo "r_db_4p8_code{$code} = $&rhi"
+  echo "tilt_db_code{$code} = $&tilt"
+  if $code = 16
+    echo "t0_db = $&tilt"
+  end
+end
+.endc
+.end

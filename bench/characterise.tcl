@@ -1,0 +1,33 @@
+# ---------------------------------------------------------------------------
+# characterise.tcl  the trim's design constants at nominal codes
+# ---------------------------------------------------------------------------
+# Prints r_k of every cell at 3.1 and 4.8 GHz and |S21(setting 12, 4 GHz)|,
+# all at the nominal ratio words and gain code. Run at tt only; the trim
+# aims every corner at the cell mean of these.
+
+source [file join [file dirname [info script]] fixture.tcl]
+
+proc main {} {
+    fixture::start "Vsrc    src    0 dc 0 ac 1"
+    fixture::apply [dict create ratio [lrepeat 6 $trim::ratio_nominal] gain $trim::gain_nominal]
+    set low 0.0
+    set high 0.0
+    for {set k 1} {$k <= 6} {incr k} {
+        lassign [trim::state_ratio_db ::fixture::amplitudes $k] a b
+        fixture::note [format "cell %d: r = %.4f dB at 3.1 GHz, %.4f dB at 4.8 GHz" $k $a $b]
+        set low [expr {$low + $a / 6.0}]
+        set high [expr {$high + $b / 6.0}]
+    }
+    fixture::figure ratio_low_db $low
+    fixture::figure ratio_high_db $high
+    fixture::figure tilt_db [expr {$high - $low}]
+    set level [lindex [trim::amplitudes_db ::fixture::amplitudes 12 6 {4e9}] 0]
+    fixture::figure gain_db $level
+    fixture::stop
+}
+
+if {[catch main message]} {
+    fixture::stop
+    puts stderr "characterise bench failed: $message"
+    exit 1
+}

@@ -1,0 +1,337 @@
+# ---------------------------------------------------------------------------
+# fixture.tcl  channel testbench: deck, codes, AC, noise, transient
+# ---------------------------------------------------------------------------
+# The channel sits between a 50 ohm source and a 50 ohm load behind an
+# off-chip DC block. The reference resistor reaches rref through a pad model.
+# Every static pin is driven from its own source through 1 kohm, so that the
+# trim can move one pin with an alter.
+
+namespace eval ::fixture {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable rref        2.4e3
+    variable pad_l       1e-9
+    variable pad_c       2e-12
+    variable source_ohm  50
+    variable pin_ohm     1e3
+    variable dc_block    100e-12
+    variable band_start  3.0e9
+    variable band_stop   4.9e9
+    variable band_points 191
+    variable trim_points 18
+    variable handle {}
+    variable dir {}
+    variable vdd 1.8
+    variable temp 27
+
+}
+
+source [file join $::fixture::root measure measure.tcl]
+source [file join $::fixture::root trim ngspice.tcl]
+source [file join $::fixture::root trim trim.tcl]
+source [file join $::fixture::root trim constants.tcl]
+
+# ===========================================================================
+# Pins
+# ===========================================================================
+
+proc ::fixture::pins {} {
+    set out {code0 code1 code2 code3 tap0 tap1 tap2 g0 g1 g2 g3}
+    for {set k 1} {$k <= 6} {incr k} {
+        for {set b 0} {$b < 5} {incr b} {
+            lappend out r${k}_$b
+        }
+    }
+    return $out
+}
+
+# Bits of value, least significant first
+proc ::fixture::bits {value count} {
+    set out {}
+    for {set b 0} {$b < $count} {incr b} {
+        lappend out [expr {($value >> $b) & 1}]
+    }
+    return $out
+}
+
+# ===========================================================================
+# Deck
+# ===========================================================================
+
+proc ::fixture::environment {} {
+    variable dir
+    variable vdd
+    variable temp
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP PDK_ROOT} {
+        if {![info exists ::env($name)] || $::env($name) eq {}} {
+            error "fixture: $name is not set (run through signoff)"
+        }
+    }
+    set dir $::env(SIGNOFF_DIR)
+    set vdd [measure::number $::env(SIGNOFF_VDD) "SIGNOFF_VDD"]
+    set temp [measure::number $::env(SIGNOFF_TEMP) "SIGNOFF_TEMP"]
+}
+
+# Every kit cell that the decode netlist instances must be defined in the
+# cells that signoff supplies (the bench's cell list).
+proc ::fixture::kit_cells_defined {decode netlist} {
+    set channel [open $decode r]
+    set used [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} [read $channel]]]
+    close $channel
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    foreach cell $used {
+        if {![regexp -nocase "(?n)^\\.subckt\\s+$cell\\s" $text]} {
+            error "fixture: $cell of the decode netlist is not among the bench's cells"
+        }
+    }
+}
+
+# source: the element line of the RF source between node src and ground
+proc ::fixture::write_deck {path source} {
+    variable root
+    variable rref
+    variable pad_l
+    variable pad_c
+    variable source_ohm
+    variable pin_ohm
+    variable dc_block
+    variable vdd
+    set decode [file join $root build logic delay_decode.sp]
+    foreach file [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $decode [file join $root circuit channel.sp]] {
+        if {![file readable $file]} {
+            error "fixture: missing $file"
+        }
+    }
+    kit_cells_defined $decode $::env(SIGNOFF_NETLIST)
+    set lines [list "* tobttd channel testbench" \
+                   ".include $::env(SIGNOFF_HEADER)" \
+                   ".include $::env(SIGNOFF_NETLIST)" \
+                   ".include $decode" \
+                   ".include [file join $root circuit channel.sp]" \
+                   "" \
+                   "* supplies" \
+                   "Vdd     vdd    0 dc $vdd" \
+                   "Vbuf    vddbuf 0 dc $vdd" \
+                   "" \
+                   "* reference resistor and pad" \
+                   "Rref    rext   0 $rref" \
+                   "Lpad    rref   rext $pad_l" \
+                   "Cpad    rref   0 $pad_c" \
+                   "" \
+                   "* RF source and load" \
+                   $source \
+                   "Rsrc    src    rfin $source_ohm" \
+                   "Cblock  rfout  outp $dc_block" \
+                   "Rload   outp   0 $source_ohm" \
+                   "" \
+                   "* static pins"]
+    set nodes {}
+    foreach pin [pins] {
+        lappend lines [format "Vp_%-6s n_%-6s 0 dc 0" $pin $pin]
+        lappend lines [format "Rp_%-6s n_%-6s p_%-6s %g" $pin $pin $pin $pin_ohm]
+        lappend nodes p_$pin
+    }
+    lappend lines "" "Xchannel rfin rfout rref vdd vddbuf 0 [join $nodes] channel" "" ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ngspice reads .spiceinit from its working folder: the run folder gets the
+# kit's own init lines (libs.tech/ngspice/spinit), which the plain decks'
+# runs use too, so both kinds of bench parse the models alike.
+proc ::fixture::start {source} {
+    variable handle
+    variable dir
+    environment
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+    if {![file readable $kit]} {
+        error "fixture: no ngspice init at $kit"
+    }
+    file copy -force $kit [file join $dir .spiceinit]
+    set deck [file join $dir channel_bench.sp]
+    write_deck $deck $source
+    set here [pwd]
+    cd $dir
+    set status [catch {ngspice::open_deck $deck [file join $dir ngspice.log]} result]
+    cd $here
+    if {$status} {
+        error $result
+    }
+    set handle $result
+    return $handle
+}
+
+proc ::fixture::stop {} {
+    variable handle
+    if {$handle ne {}} {
+        ngspice::close_deck $handle
+        set handle {}
+    }
+}
+
+# ===========================================================================
+# Codes
+# ===========================================================================
+
+proc ::fixture::set_pin {pin level} {
+    variable handle
+    variable vdd
+    ngspice::command $handle "alter vp_$pin [expr {$level ? $vdd : 0.0}]"
+}
+
+proc ::fixture::apply {codes} {
+    set words [dict get $codes ratio]
+    for {set k 1} {$k <= 6} {incr k} {
+        foreach level [bits [lindex $words [expr {$k - 1}]] 5] b {0 1 2 3 4} {
+            set_pin r${k}_$b $level
+        }
+    }
+    foreach level [bits [dict get $codes gain] 4] b {0 1 2 3} {
+        set_pin g$b $level
+    }
+}
+
+proc ::fixture::select {setting tap} {
+    foreach level [bits $setting 4] b {0 1 2 3} {
+        set_pin code$b $level
+    }
+    foreach level [bits $tap 3] b {0 1 2} {
+        set_pin tap$b $level
+    }
+}
+
+# ===========================================================================
+# Analyses
+# ===========================================================================
+
+# Reads "name = number" for one expression printed by ngspice.
+proc ::fixture::value {text} {
+    variable handle
+    set out [ngspice::command $handle "print $text"]
+    foreach line $out {
+        if {[regexp {=\s*(\S+)\s*$} $line -> number]} {
+            return [measure::number $number "ngspice's $text"]
+        }
+    }
+    error "fixture: ngspice printed no value for $text"
+}
+
+# AC sweep: returns dict freq, s21 {re im lists}, s11 {re im lists}
+proc ::fixture::sweep {points start stop} {
+    variable handle
+    variable dir
+    ngspice::command $handle "destroy all"
+    ngspice::command $handle "ac lin $points $start $stop"
+    set path [file join $dir sweep.txt]
+    file delete $path
+    ngspice::command $handle "wrdata $path 2*v(outp) 2*v(rfin)-1"
+    set table [measure::read_table $path 6]
+    if {[llength [lindex $table 0]] != $points} {
+        error "fixture: sweep wrote [llength [lindex $table 0]] points, expected $points"
+    }
+    return [dict create freq [lindex $table 0] \
+                s21 [list [lindex $table 1] [lindex $table 2]] \
+                s11 [list [lindex $table 4] [lindex $table 5]]]
+}
+
+# |S21| at the requested band frequencies, for the trim
+proc ::fixture::amplitudes {setting tap frequencies} {
+    variable band_points
+    variable trim_points
+    select $setting $tap
+    set data [sweep $trim_points 3.1e9 4.8e9]
+    set freq [dict get $data freq]
+    lassign [dict get $data s21] re im
+    set out {}
+    foreach f $frequencies {
+        set index -1
+        for {set i 0} {$i < [llength $freq]} {incr i} {
+            if {abs([lindex $freq $i] - $f) < 1e3} {
+                set index $i
+            }
+        }
+        if {$index < 0} {
+            error "fixture: $f Hz is not on the trim's grid"
+        }
+        lappend out [expr {hypot([lindex $re $index], [lindex $im $index])}]
+    }
+    return $out
+}
+
+proc ::fixture::trim {} {
+    return [trim::run ::fixture::amplitudes ::fixture::apply $::trim::constants]
+}
+
+# Per-setting figures over the band, on the delay tap
+proc ::fixture::setting_figures {setting} {
+    variable band_points
+    variable band_start
+    variable band_stop
+    select $setting 6
+    set data [sweep $band_points $band_start $band_stop]
+    set freq [dict get $data freq]
+    lassign [dict get $data s21] re im
+    set delay [measure::group_delay $freq $re $im]
+    set level [measure::magnitude_db $re $im]
+    lassign [dict get $data s11] re11 im11
+    set s11 [measure::magnitude_db $re11 $im11]
+    return [dict create \
+                delay_4g [measure::at $freq $delay 4e9] \
+                level_4g [measure::at $freq $level 4e9] \
+                flatness [measure::flatness_pct [measure::in_band $freq $delay 3.1e9 4.8e9]] \
+                s11_max [lindex [lsort -real [measure::in_band $freq $s11 3.1e9 4.8e9]] end] \
+                delays [measure::in_band $freq $delay 3.1e9 4.8e9]]
+}
+
+# Noise figure at 4 GHz, referred to a 290 K source; the load's own noise is
+# the next stage's and is taken out of the total.
+proc ::fixture::noise_figure {} {
+    variable handle
+    variable temp
+    ngspice::command $handle "destroy all"
+    ngspice::command $handle "noise v(outp) vsrc lin 1 4e9 4e9 1"
+    set total [value "onoise_spectrum"]
+    set source [value "onoise_rsrc"]
+    set load [value "onoise_rload"]
+    set added [expr {$total * $total - $load * $load}]
+    contributions $total
+    return [measure::noise_figure_db $added [expr {$source * $source}] $temp]
+}
+
+# The largest output noise contributions, as shares of the total power
+proc ::fixture::contributions {total} {
+    variable handle
+    set shares {}
+    foreach line [ngspice::command $handle "print all"] {
+        if {[regexp {^\s*onoise_(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
+                && ![regexp {_(thermal|1overf|id|rd|rs|rg|ibs|ibd|igs|igd|igb|corl|spectrum)$} $name]
+                && $name ne "spectrum"} {
+            lappend shares [list $name [expr {100.0 * $value * $value / ($total * $total)}]]
+        }
+    }
+    foreach pair [lrange [lsort -real -decreasing -index 1 $shares] 0 11] {
+        note [format "noise share %6.2f %%  %s" [lindex $pair 1] [lindex $pair 0]]
+    }
+}
+
+# Mean power of vdd over a transient, in watts
+proc ::fixture::supply_power {stop from} {
+    variable handle
+    variable vdd
+    ngspice::command $handle "destroy all"
+    ngspice::command $handle "tran 10p $stop"
+    ngspice::command $handle "meas tran supply_avg avg i(vdd) from=$from to=$stop"
+    set current [value "supply_avg"]
+    return [expr {-$current * $vdd}]
+}
+
+# Prints a figure for signoff; nothing else goes to stdout.
+proc ::fixture::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc ::fixture::note {text} {
+    puts stderr $text
+}

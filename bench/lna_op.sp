@@ -1,0 +1,79 @@
+* lna_op: LNA operating point at the end gain codes
+* ---------------------------------------------------------------------------
+* lna_op.sp  LNA headroom and output level at gain codes 0 and 15
+* ---------------------------------------------------------------------------
+
+* ---- coils and codes --------------------------------------------------------
+.param lin_l  = 10n
+.param lpk_l  = 5n
+.param link_l = 3n
+.param code   = 0
+.param bit0   = {floor(code/1) - 2*floor(code/2)}
+.param bit1   = {floor(code/2) - 2*floor(code/4)}
+.param bit2   = {floor(code/4) - 2*floor(code/8)}
+.param bit3   = {floor(code/8) - 2*floor(code/16)}
+
+* ---- supplies and bias ---------------------------------------------------------
+Vdd      vdd  0    {vdd}
+Vnext    vddn 0    {vdd}
+Iib      vddn ib   50u
+Vg0      g0   0    {vdd*bit0}
+Vg1      g1   0    {vdd*bit1}
+Vg2      g2   0    {vdd*bit2}
+Vg3      g3   0    {vdd*bit3}
+
+* ---- 50 ohm port and LNA ----------------------------------------------------------
+Rs       rfin 0    50
+Xlin     rfin 0    coil lval={lin_l}
+Xlpk     lpk  vdd  coil lval={lpk_l}
+Xdut     rfin out  lpk  g0 g1 g2 g3 ib vdd 0 lna
+
+* ---- link, cell 1 and the terminator ------------------------------------------------
+* Cell 1 in its 0 ps state at the nominal trim word; the terminator loads
+* its output as cell 2 would.
+Xlink    out  lin  coil lval={link_l}
+Xcell    lin  dout gt1  s1 s2 0 0 0 0 0 0 vddn ib1 vddn 0 apcell
+Xl24     s1   s2   coil lval=0.45n
+Xl12     s2   0    coil lval=0.22n
+Iib1     vddn ib1  50u
+Xlink2   dout l2   coil lval={link_l}
+Xterm    l2   gt2  ib2  vddn 0 term
+Iib2     vddn ib2  50u
+
+.control
+set num_threads=1
+set margin = 10
+foreach c 0 15
+  alterparam code = $c
+  reset
+  op
+  let nm = vector(6)
+  let nm[0] = @m.xdut.xmin.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmin.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[1] = @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[2] = @m.xdut.xmo.msky130_fd_pr__nfet_01v8[vds]  - @m.xdut.xmo.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[3] = @m.xdut.xmco.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmco.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[4] = abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
+  let nm[5] = $margin
+  let low = vecmin(nm)
+  set margin = "$&low"
+  let outdc = v(out)
+  let idd = -i(vdd)*1e3
+  set out_c$c = "$&outdc"
+  set idd_c$c = "$&idd"
+end
+let ibroom = v(vdd) - v(ib)
+echo "vds_margin_min = $margin"
+echo "ib_headroom_v = $&ibroom"
+echo "out_dc_code0 = $out_c0"
+echo "out_dc_code15 = $out_c15"
+echo "idd_code0_ma = $idd_c0"
+echo "idd_code15_ma = $idd_c15"
+
+* supply current from a transient at code 8, which no failed .op can fake
+alterparam code = 8
+reset
+tran 2n 1u
+let idd8m = -i(vdd)[length(time) - 1]*1e3
+echo "idd_code8_ma = $&idd8m"
+.endc
+.end

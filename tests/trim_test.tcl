@@ -1,0 +1,186 @@
+# ---------------------------------------------------------------------------
+# trim_test.tcl  the production trim on synthetic channels
+# ---------------------------------------------------------------------------
+# The synthetic channel is a chain of first-order all-pass cells
+#   H = (gm2 - Y1) / gm2,  Y1 = gm1 / (1 + s Ls gm1 + s^2 Ls Cgs)
+# with the ratio word scaling gm2 by 1 + 0.25 (code - 16) / 16, a node pole
+# at 6.4 GHz after every stage, a flat link loss and an LNA whose gain moves
+# 0.5 dB a code.
+
+source [file join $root trim trim.tcl]
+
+namespace eval ::synth {
+    variable pi 3.14159265358979323846
+    variable gm1 {}
+    variable gm2_nominal 12e-3
+    variable cgs 60e-15
+    variable ls24 0.5e-9
+    variable ls12 0.25e-9
+    variable pole 6.4e9
+    variable link 0.93
+    variable lna_base_db 20.0
+    variable codes {}
+    variable garble {}
+    variable calls 0
+}
+
+proc ::synth::reset {gm1_list} {
+    variable gm1 $gm1_list
+    variable codes [dict create ratio [lrepeat 6 16] gain 8]
+    variable garble {}
+    variable calls 0
+}
+
+proc ::synth::apply {state} {
+    variable codes $state
+}
+
+proc ::synth::gm2 {code} {
+    variable gm2_nominal
+    return [expr {$gm2_nominal * (1 + 0.25 * ($code - 16) / 16.0)}]
+}
+
+# Complex product helpers on {re im}
+proc ::synth::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc ::synth::cell {k state f} {
+    variable pi
+    variable gm1
+    variable cgs
+    variable ls24
+    variable ls12
+    variable codes
+    set g1 [lindex $gm1 [expr {$k - 1}]]
+    set g2 [gm2 [lindex [dict get $codes ratio] [expr {$k - 1}]]]
+    set ls [expr {$state == 24 ? $ls24 : ($state == 12 ? $ls12 : 0.0)}]
+    set w [expr {2 * $pi * $f}]
+    set dr [expr {1 - $w * $w * $ls * $cgs}]
+    set di [expr {$w * $ls * $g1}]
+    set d2 [expr {$dr * $dr + $di * $di}]
+    set yr [expr {$g1 * $dr / $d2}]
+    set yi [expr {-$g1 * $di / $d2}]
+    return [list [expr {($g2 - $yr) / $g2}] [expr {-$yi / $g2}]]
+}
+
+proc ::synth::node {f} {
+    variable pole
+    set x [expr {$f / $pole}]
+    return [list [expr {1.0 / (1 + $x * $x)}] [expr {-$x / (1 + $x * $x)}]]
+}
+
+proc ::synth::measure {setting tap frequencies} {
+    variable codes
+    variable link
+    variable lna_base_db
+    variable garble
+    variable calls
+    incr calls
+    if {$garble ne {} && $calls >= $garble} {
+        return [lrepeat [llength $frequencies] "-nan"]
+    }
+    set q [expr {$setting / 2}]
+    set r [expr {$setting % 2}]
+    set out {}
+    foreach f $frequencies {
+        set gain_db [expr {$lna_base_db + 0.5 * ([dict get $codes gain] - 8)}]
+        set h [list [expr {10 ** ($gain_db / 20.0)}] 0.0]
+        for {set k 1} {$k <= $tap} {incr k} {
+            set state [expr {$k <= $q ? 24 : (($k == $q + 1 && $r) ? 12 : 0)}]
+            set h [mul $h [cell $k $state $f]]
+            set h [mul $h [list $link 0.0]]
+            set h [mul $h [node $f]]
+        }
+        lappend out [expr {hypot([lindex $h 0], [lindex $h 1])}]
+    }
+    return $out
+}
+
+# Characterised constants: r_k of a nominal cell, and the nominal gain
+proc ::synth::constants {} {
+    reset [lrepeat 6 24e-3]
+    set ratio [trim::state_ratio_db ::synth::measure 1]
+    set gain [expr {20 * log10([lindex [measure 12 6 {4e9}] 0])}]
+    return [dict create ratio_db $ratio gain_db $gain]
+}
+
+set constants [::synth::constants]
+
+# ===========================================================================
+# Cases
+# ===========================================================================
+
+harness::case trim_nominal_lands_mid_range {
+    ::synth::reset [lrepeat 6 24e-3]
+    set result [trim::run ::synth::measure ::synth::apply $constants]
+    harness::equal [dict get $result ratio] {16 16 16 16 16 16} "ratio words"
+    harness::equal [dict get $result gain] 8 "gain code"
+}
+
+# gm1 8 % high needs gm2 8 % high: code 16 + 0.08 * 64 = 21.1; 8 % low: 10.9.
+harness::case trim_known_gains_both_orders {
+    ::synth::reset {25.92e-3 24e-3 24e-3 24e-3 22.08e-3 24e-3}
+    set result [trim::run ::synth::measure ::synth::apply $constants]
+    set codes [dict get $result ratio]
+    harness::equal [lindex $codes 0] 21 "high gm1 first"
+    harness::equal [lindex $codes 4] 11 "low gm1 fifth"
+    harness::equal [lindex $codes 2] 16 "nominal third"
+    ::synth::reset {22.08e-3 24e-3 24e-3 24e-3 25.92e-3 24e-3}
+    set result [trim::run ::synth::measure ::synth::apply $constants]
+    set codes [dict get $result ratio]
+    harness::equal [lindex $codes 0] 11 "low gm1 first"
+    harness::equal [lindex $codes 4] 21 "high gm1 fifth"
+}
+
+# The node poles and the Cgs term are in every measurement; the ratio divides
+# the poles out and the characterised level carries the Cgs tilt, so a 5 %
+# low cell lands on 16 - 0.05 * 64 = 12.8, away from both end codes.
+harness::case trim_node_pole_and_cgs_tilt {
+    ::synth::reset {24e-3 24e-3 22.8e-3 24e-3 24e-3 24e-3}
+    set result [trim::run ::synth::measure ::synth::apply $constants]
+    harness::equal [lindex [dict get $result ratio] 2] 13 "cell 3"
+    set tilt [lindex [dict get $result tilt_db] 2]
+    set t0 [expr {[lindex [dict get $constants ratio_db] 1] - [lindex [dict get $constants ratio_db] 0]}]
+    harness::near $tilt $t0 0.01 "tilt after trim against t0"
+    if {abs($t0) < 0.05} {
+        error "the synthetic Cgs term gives no tilt ($t0 dB)"
+    }
+}
+
+harness::case trim_gain_code_moves_with_lna {
+    ::synth::reset [lrepeat 6 24e-3]
+    set ::synth::lna_base_db 18.0
+    set result [trim::run ::synth::measure ::synth::apply $constants]
+    set ::synth::lna_base_db 20.0
+    harness::equal [dict get $result gain] 12 "2 dB short needs four codes up"
+}
+
+harness::case trim_unequalisable_cell_fails {
+    ::synth::reset {24e-3 24e-3 24e-3 33.6e-3 24e-3 24e-3}
+    harness::fails {trim::run ::synth::measure ::synth::apply $constants} "*cell 4*end code*" "gm1 40 % high"
+}
+
+harness::case trim_gain_out_of_range_fails {
+    ::synth::reset [lrepeat 6 24e-3]
+    set ::synth::lna_base_db 10.0
+    set status [catch {trim::run ::synth::measure ::synth::apply $constants} message]
+    set ::synth::lna_base_db 20.0
+    if {!$status || ![string match "*gain code*end code*" $message]} {
+        error "a 10 dB gain shortfall must fail at the gain code's end: $message"
+    }
+}
+
+harness::case trim_garbled_measurement_fails {
+    ::synth::reset [lrepeat 6 24e-3]
+    set ::synth::garble 9
+    harness::fails {trim::run ::synth::measure ::synth::apply $constants} "*not*" "nan amplitude"
+}
+
+harness::case trim_missing_amplitude_fails {
+    ::synth::reset [lrepeat 6 24e-3]
+    harness::fails {trim::run {apply {{s t f} {return {0.5}}}} ::synth::apply $constants} "*1 amplitudes for 2*" "one amplitude for two frequencies"
+    harness::fails {trim::run ::synth::measure ::synth::apply [dict create gain_db 3]} "*ratio_db is missing*" "no ratio target"
+}

@@ -1,0 +1,73 @@
+# Design failures
+
+Each entry names what failed, its cause and the fix.
+
+## LNA, tap, summing load and buffer
+
+- **Gain DAC weights.** A DAC built from multi-finger slices (w = 5.12 um, nf = 8) stopped ngspice with
+  negative mobility in one model bin, and slices of w = 4, nf = 4 and w = 5, nf = 5 carried less current than
+  w = 2, nf = 2: the kit bins on the drawn width, so a multi-finger device is not its finger count times one
+  finger. Fix: every ratioed device (DAC units, Mo and its replica, the PMOS load leg and its replica) is
+  copies of one finger.
+- **LNA output transconductor in triode.** With a 6 k cascode-bias resistor the cascode gate sat at 1.07 V
+  and Mo had 0.17 V across it (Vdsat 0.13 V): its drain conductance loaded the cascode and its gain was lost.
+  Fix: 13 k (cascode gate 1.35 V), Mo's margin 0.17 V at tt, 0.13 V at ss_hot.
+- **LNA gain range.** With a base of 8 DAC units the code moved the current 2.9 times but the gain only
+  2.1 to 2.3 dB: Mo's gm rises as about the square root of its current and Mo left saturation at code 15.
+  Fix: a base of 4 units and the cascode bias above; 4.2 to 6.1 dB over the corners, short of 6 dB at tt.
+- **Bias noise at the LNA output.** The reference diode and DAC mirrors reached out through the PMOS load
+  leg's gate: 8 % of the output noise at 4 GHz. Fix: an 11 k / 1.9 pF filter on that gate; they are now
+  below 0.01 %.
+- **LNA current gain, open.** |G_i(4 GHz)| into cell 1 is 3.6 to 5.4 (11.1 to 14.6 dB) against 10. The Rlna node carries
+  225 fF (Mo's Cgg is most of it), so even with the peaking coil its impedance at 4 GHz is at most about
+  200 ohm, and Mo's 30 mS gives about 5 before the coupling, cascode and link losses (0.94, 0.98, 0.85). No
+  fix within one transconductor at this current; the noise figure, 5.0 to 7.2 dB for a 290 K source, misses 4.5 dB with it
+  (Min alone contributes F - 1 = 1.3).
+- **Tap input capacitance, open.** 32 fF on the gate node against 25 fF, with gm_t 3.7 mS against 6 mS. At
+  0.6 mA the transconductor's fT is about 30 GHz, so 6 mS needs at least 32 fF of gate whatever the coupling
+  ratio; 25 fF and 6 mS together need about 1.2 mA.
+
+## All-pass cell and terminator
+
+- **Bypass switch against coil ESR.** A bypass arm of one switch plus a fixed resistor equal to the coil's ESR
+  (1.0 and 0.5 ohm) cannot be built within 0.3 pF of switch: nfet_01v8 at L = 0.15 um and 1.8 V of gate
+  measures Ron x W = 760 ohm um and 0.68 fF/um off, 0.52 ohm pF, so 0.3 pF gives 1.7 ohm. With two such
+  switches in series the bypassed state carried 3 to 7 ohm more than the others (0.7 to 1 dB between states).
+  Fix: three equal switches, one on in each state (s1 to vss for 0 ps, s1 to s2 for 12 ps, s2 to vss for
+  24 ps), so Ron is common to every state and cancels at every corner, and a metal resistor per arm sets the
+  levels (1.2 ohm in the 0 ps arm, 0.48 ohm in the 12 ps arm). Spread 0.06 dB at tt, 0.12 to 0.18 dB at the
+  other corners.
+- **M2 output conductance through M1.** dout showed 3 mS of conductance at 4 GHz. M2's gds carried dout's
+  voltage onto the input node, Cg passed it to M1's gate and M1 returned it at gm1, about three times gds2.
+  Fix: M2 is cascoded; dout's conductance fell to about 1.7 mS (RL and the PMOS leg remain).
+- **dout level off by 0.4 V.** Scratch runs without `set ngbehavior=hsa` (which the sign-off sets) put dout at
+  0.81 V while the sign-off run found 1.42 V: the one-finger M1 replica carries 6 % more current density
+  than the 56-finger M1 under the sign-off's settings, and 0.3 mA of surplus lands on RL. Fix: scratch runs
+  use the sign-off's start-up settings, and the PMOS legs are narrowed by the measured replica offsets
+  (6 % and 11 %); dout sits at 1.04 to 1.38 V over the corners and codes.
+- **Poly resistor values.** res_high_po carries about 960 ohm of end resistance at w = 0.35 um, and its
+  `mult` did not divide the value (80 ohm came out near 240 ohm). Fix: lengths from a fit of R against l per
+  width, and low values as parallel strips drawn as separate devices.
+- **Stage loss and node capacitance, open.** A bypassed cell with its link loses 3.7 dB at 4 GHz at tt
+  (4.5 dB at ss_hot). The input node carries about 400 fF (M1's Cgg through Cg is half of it, M2, M3 and
+  Cc's bottom plate the rest) and dout about 330 fF (PMOS leg, cascode drains), against 250 fF and
+  150-200 fF in the link budget; the pi section on 80 ohm then cuts off near 5 GHz. No explicit Cd is
+  fitted. Levers not yet tried: a cascoded PMOS leg of short length, higher M1 current density, a smaller
+  M3 with more headroom.
+
+## Bias and delay decode
+
+- **gm against RREF drifted with temperature.** A strongly inverted core (unit W/L = 4, L = 2 um) held
+  gm*RREF only to +/-7 % over the corners, hot low and cold high. The beta multiplier's gm*RREF is flat in
+  strong inversion (2(1 - 1/sqrt 8) = 1.29) and in weak inversion (ln 8 = 2.08), but the inversion level of
+  a constant-gm core rises with temperature, so a core between the two moves along the slope. Fix: units of
+  W/L = 16 (32/2) in moderate inversion, M2's body on its source: gm*RREF = 1.73, +/-2.8 % over the corners
+  (the rest is supply, 1.2 % from 1.62 to 1.98 V through M2's and M3's drain voltages). An L = 0.15 um
+  device biased from an output still moves +/-5.3 %.
+- **Start-up too weak at ss_cold.** A diode from the PMOS gate g to the NMOS gate n (first a PMOS, then an
+  NMOS with its body on vss) kicks only while v(g) - v(n) exceeds its threshold, which must lie between
+  0.54 V (in operation at ff_cold) and about 1.1 V (the zero state at 1.62 V): at ss_cold, with body effect,
+  it sat at the top of that window and gave nanoamps. The core took 9.6 us to settle after a 1 us ramp and
+  had not started by the end of a 100 us ramp. Fix: a power-on kick, a PMOS into n gated by a node held low
+  by 0.2 pF of MIM and lifted to vdd by a copy of the core current, where the kick device is off and the
+  copy sits at Vds = 0: 1.04 to 1.09 us at every corner, no static current.
