@@ -26,8 +26,10 @@ proc main {} {
     fixture::stop
 }
 
-if {[catch main message]} {
-    fixture::stop
-    puts stderr "characterise bench failed: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        fixture::stop
+        puts stderr "characterise bench failed: $message"
+        exit 1
+    }
 }

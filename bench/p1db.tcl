@@ -51,8 +51,10 @@ proc main {} {
     fixture::stop
 }
 
-if {[catch main message]} {
-    fixture::stop
-    puts stderr "p1db bench failed: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        fixture::stop
+        puts stderr "p1db bench failed: $message"
+        exit 1
+    }
 }

@@ -12,34 +12,22 @@ namespace eval ::pulse {
     variable carrier   4e9
     variable sigma     0.3e-9
     variable centre    1.2e-9
-    variable span      2.4e-9
-    variable step      4e-12
     variable stop      3.6e-9
     variable max_step  3e-12
 }
 
-# Source line: a Gaussian burst as a piecewise-linear wave, 4 ps a point
+# Source: the bench's generator, a Gaussian burst written as a smooth
+# function of time (a piecewise-linear wave would set a breakpoint at every
+# point and cut the time step there), in series with the AC source.
 proc ::pulse::source_line {} {
     variable amplitude
     variable carrier
     variable sigma
     variable centre
-    variable span
-    variable step
-    set points {}
-    set count [expr {int(round($span / $step))}]
-    for {set i 0} {$i <= $count} {incr i} {
-        set t [expr {$i * $step}]
-        set u [expr {$t - $centre}]
-        set v [expr {$amplitude * exp(-$u * $u / (2 * $sigma * $sigma)) * sin(2 * 3.14159265358979 * $carrier * $u)}]
-        lappend points [format "%.4e %.6e" $t $v]
-    }
-    set lines "Vsrc    src    0 dc 0 ac 1 pwl("
-    foreach {a b c d} $points {
-        append lines "\n+ $a $b $c $d"
-    }
-    append lines " )"
-    return $lines
+    set u "(time-[format %g $centre])"
+    return [join [list \
+        "Vsrc    src    burst dc 0 ac 1" \
+        "Bburst  burst  0 v = [format %g $amplitude]*exp(-$u*$u/[format %g [expr {2 * $sigma * $sigma}]])*sin([format %.10g [expr {2 * 3.14159265358979 * $carrier}]]*$u)"] \n]
 }
 
 proc ::pulse::delay {setting} {
@@ -79,8 +67,10 @@ proc main {} {
     fixture::stop
 }
 
-if {[catch main message]} {
-    fixture::stop
-    puts stderr "pulse bench failed: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        fixture::stop
+        puts stderr "pulse bench failed: $message"
+        exit 1
+    }
 }

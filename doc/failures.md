@@ -71,3 +71,19 @@ Each entry names what failed, its cause and the fix.
   had not started by the end of a 100 us ramp. Fix: a power-on kick, a PMOS into n gated by a node held low
   by 0.2 pF of MIM and lifted to vdd by a copy of the core current, where the kick device is off and the
   copy sits at Vds = 0: 1.04 to 1.09 us at every corner, no static current.
+
+## Channel benches and trim
+
+- **Command benches saw other device currents than the plain decks.** The channel, pulse and trim benches
+  start their own ngspice, which found no init file and so parsed the kit's models without the kit's
+  `ngbehavior=hsa`; a cell's drain node sat at 0.81 V instead of 1.42 V. Fix: the fixture copies the kit's
+  own `libs.tech/ngspice/spinit` into the run folder as `.spiceinit` before ngspice starts.
+- **A trim on the ratio between taps k and k-1 spreads one cell's error.** That ratio is cell k's bypassed
+  gain times link k times the ratio of node impedances, 1/gm2 of cells k and k+1, so it sets
+  gm1(k) - gm2(k) = gm2(k+1): one cell 8 % off pushes its upstream neighbours to alternate about 15 % off
+  in ratio (found by working the synthetic chain of the trim tests). Fix: the trim searches the state
+  ratio r_k, which holds cell k alone, at its levels at both band edges.
+- **The whole-channel transient is slow.** One nanosecond of the channel with its decode logic takes
+  about 13 s at a 2 ps step, so 13 pulses of 5.5 ns would take 13 minutes a corner. Fix: the pulse starts
+  4 sigma after zero and the record ends 2.4 ns after the input's centre at a 3 ps step; the power run is
+  2 ns long, as the channel is static.
