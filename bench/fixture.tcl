@@ -8,7 +8,7 @@
 
 namespace eval ::fixture {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable rref        2.4e3
+    variable rref        4.42e3
     variable pad_l       1e-9
     variable pad_c       2e-12
     variable source_ohm  50
@@ -305,8 +305,8 @@ proc ::fixture::contributions {total} {
     variable handle
     set shares {}
     foreach line [ngspice::command $handle "print all"] {
-        if {[regexp {^\s*onoise_(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
-                && ![regexp {_(thermal|1overf|id|rd|rs|rg|ibs|ibd|igs|igd|igb|corl|spectrum)$} $name]
+        if {[regexp {^\s*onoise[._](\S+)\s*=\s*(\S+)\s*$} $line -> name value]
+                && ![regexp {[._](thermal|1overf|id|rd|rs|rg|igs|igd|igb|rbdb|rbpb|rbpd|rbps|rbsb|corl|spectrum)$} $name]
                 && $name ne "spectrum"} {
             lappend shares [list $name [expr {100.0 * $value * $value / ($total * $total)}]]
         }

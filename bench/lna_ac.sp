@@ -5,7 +5,7 @@
 
 * ---- coils and codes --------------------------------------------------------
 .param lin_l  = 10n     $ input coil, tunes Min's input capacitance
-.param lpk_l  = 5n      $ shunt peaking
+.param lpk_l  = 12n     $ peaks the Rlna node
 .param link_l = 3n      $ link to the next stage
 .param code   = 8
 .param bit0   = {floor(code/1) - 2*floor(code/2)}
@@ -53,8 +53,10 @@ let tk = v(tc) + 273.15
 set tk = "$&tk"
 
 * match, gain and delay at codes 0, 15 and 8 (8 last, for its noise); the
-* 10 MHz grid puts 3.1, 4.0 and 4.8 GHz on points 10, 100 and 180
+* 10 MHz grid puts 3.1, 4.0 and 4.8 GHz on points 10, 100 and 180;
+* gd_var_pct is (max - min) / mean of the delay over that band, worst code
 set s11w = -100
+set gdvw = 0
 foreach c 0 15 8
   alterparam code = $c
   reset
@@ -62,13 +64,17 @@ foreach c 0 15 8
   let s11 = db(2*v(rfin) - 1)
   let gi = i(vlk)/i(vin)
   let gidb = db(gi)
+  let gd = -deriv(cph(gi))/(2*pi)*1e12
   let worst = vecmax(s11[10,180])
   let worst = max(worst, $s11w)
   set s11w = "$&worst"
+  let gdb = gd[10,180]
+  let gdv = 100*(vecmax(gdb) - vecmin(gdb))/mean(gdb)
+  let gdv = max(gdv, $gdvw)
+  set gdvw = "$&gdv"
   let gi40 = gidb[100]
   set gi40_c$c = "$&gi40"
 end
-let gd = -deriv(cph(gi))/(2*pi)*1e12
 let gi31 = gidb[10]
 let gi48 = gidb[180]
 let gd31 = gd[10]
@@ -79,9 +85,12 @@ echo "s11_max_db = $s11w"
 echo "gi31_db = $&gi31"
 echo "gi40_db = $&gi40"
 echo "gi48_db = $&gi48"
+echo "gi40_code0_db = $gi40_c0"
+echo "gi40_code15_db = $gi40_c15"
 echo "gd31_ps = $&gd31"
 echo "gd40_ps = $&gd40"
 echo "gd48_ps = $&gd48"
+echo "gd_var_pct = $gdvw"
 echo "gain_range_db = $&range"
 
 * noise figure: the source resistor sits at the simulation temperature

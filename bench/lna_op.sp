@@ -5,7 +5,7 @@
 
 * ---- coils and codes --------------------------------------------------------
 .param lin_l  = 10n
-.param lpk_l  = 5n
+.param lpk_l  = 12n
 .param link_l = 3n
 .param code   = 0
 .param bit0   = {floor(code/1) - 2*floor(code/2)}
@@ -47,13 +47,15 @@ foreach c 0 15
   alterparam code = $c
   reset
   op
-  let nm = vector(6)
+  let nm = vector(8)
   let nm[0] = @m.xdut.xmin.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmin.msky130_fd_pr__nfet_01v8[vdsat]
   let nm[1] = @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-  let nm[2] = @m.xdut.xmo.msky130_fd_pr__nfet_01v8[vds]  - @m.xdut.xmo.msky130_fd_pr__nfet_01v8[vdsat]
-  let nm[3] = @m.xdut.xmco.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmco.msky130_fd_pr__nfet_01v8[vdsat]
-  let nm[4] = abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
-  let nm[5] = $margin
+  let nm[2] = @m.xdut.xmo1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[3] = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[4] = @m.xdut.xmo2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmo2.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[5] = @m.xdut.xmco.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmco.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[6] = abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
+  let nm[7] = $margin
   let low = vecmin(nm)
   set margin = "$&low"
   let outdc = v(out)
@@ -69,11 +71,16 @@ echo "out_dc_code15 = $out_c15"
 echo "idd_code0_ma = $idd_c0"
 echo "idd_code15_ma = $idd_c15"
 
-* supply current from a transient at code 8, which no failed .op can fake
-alterparam code = 8
-reset
-tran 2n 1u
-let idd8m = -i(vdd)[length(time) - 1]*1e3
-echo "idd_code8_ma = $&idd8m"
+* supply current from transients at codes 8 and 15, which no failed .op can
+* fake
+foreach c 8 15
+  alterparam code = $c
+  reset
+  tran 2n 1u
+  let iddt = -i(vdd)[length(time) - 1]*1e3
+  set iddt_c$c = "$&iddt"
+end
+echo "idd_code8_ma = $iddt_c8"
+echo "idd_code15_tran_ma = $iddt_c15"
 .endc
 .end

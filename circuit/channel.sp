@@ -6,7 +6,7 @@
 
 * ---- coils ----------------------------------------------------------------
 .param l_in    = 10n     $ input shunt coil, tunes Min's input capacitance
-.param l_peak  = 5n      $ LNA shunt peaking
+.param l_peak  = 12n     $ LNA shunt peaking, Rlna node against the RC node
 .param l_link  = 2.4n    $ link coil, sized with Cc in series
 .param l_24    = 0.356n  $ 24 ps section, with the switch capacitance
 .param l_12    = 0.172n  $ 12 ps section, with the switch capacitance

@@ -5,6 +5,6 @@
 # nominal ratio words (16) and gain code (8). Do not edit by hand.
 
 set ::trim::constants [dict create \
-    ratio_db {0.2234 0.2618} \
-    tilt_db  0.0384 \
-    gain_db  -34.207]
+    ratio_db {0.1525 0.1359} \
+    tilt_db  -0.0166 \
+    gain_db  -10.625]

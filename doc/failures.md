@@ -18,7 +18,7 @@ Each entry names what failed, its cause and the fix.
 - **Bias noise at the LNA output.** The reference diode and DAC mirrors reached out through the PMOS load
   leg's gate: 8 % of the output noise at 4 GHz. Fix: an 11 k / 1.9 pF filter on that gate; they are now
   below 0.01 %.
-- **LNA current gain, open.** |G_i(4 GHz)| into cell 1 is 3.6 to 5.4 (11.1 to 14.6 dB) against 10. The Rlna node carries
+- **LNA current gain (fixed in the second pass below).** |G_i(4 GHz)| into cell 1 is 3.6 to 5.4 (11.1 to 14.6 dB) against 10. The Rlna node carries
   225 fF (Mo's Cgg is most of it), so even with the peaking coil its impedance at 4 GHz is at most about
   200 ohm, and Mo's 30 mS gives about 5 before the coupling, cascode and link losses (0.94, 0.98, 0.85). No
   fix within one transconductor at this current; the noise figure, 5.0 to 7.2 dB for a 290 K source, misses 4.5 dB with it
@@ -84,6 +84,38 @@ Each entry names what failed, its cause and the fix.
   in ratio (found by working the synthetic chain of the trim tests). Fix: the trim searches the state
   ratio r_k, which holds cell k alone, at its levels at both band edges.
 - **The whole-channel transient is slow.** One nanosecond of the channel with its decode logic takes
-  about 13 s at a 2 ps step, so 13 pulses of 5.5 ns would take 13 minutes a corner. Fix: the pulse starts
-  4 sigma after zero and the record ends 2.4 ns after the input's centre at a 3 ps step; the power run is
-  2 ns long, as the channel is static.
+  about 13 s at a 2 ps step, and a piecewise-linear pulse cut the step at each of its 600 points: 13 pulses
+  of 5.5 ns would take 13 minutes a corner. Fix: the generator is a smooth function of time in series with
+  the AC source, the pulse starts 4 sigma after zero and the record ends 2.4 ns after the input's centre
+  at a 3 ps step (23 s a setting; a 2 ps step moves the arrival by 0.4 ps); the power run is 2 ns long, as
+  the channel is static.
+
+## LNA, second pass (current gain)
+
+- **A tuned load on the Rlna node gives gain but not flat delay.** With about 150-220 fF on the node, a
+  coil across it tuned to 4 GHz with Q near 2 (300-400 ohm) moves the node's group delay by 30-60 ps over
+  3.1-4.8 GHz; a single coil holds the delay within 5 ps only up to about 1/wC (190 ohm on 223 fF).
+  Fix: two transconductors. Mo1 (13 mS) sits on the peaked node, which then carries only about 150 fF,
+  and drives an RC node (RB 400 ohm) whose falling delay the peaked node's rising delay cancels; Mo2
+  (21 mS) drives the link. |G_i(4 GHz)| 11.9 at tt, 8.9 at ss_hot, delay within 6.7 % at every corner and
+  code, 5.6 mA at code 8.
+- **Delay flatness followed the poly resistors' corner.** With Rlna in series with Lpk only, the delay
+  across the band rose by 14 % at ff_cold and fell by 8 % at ss_hot, against 1 % at tt: the low-resistance
+  corner raises the peaked node's Q. Fix: part of the damping moved to Rp across the node, which damps
+  more when it is low; 5.6 to 6.7 % over the corners.
+- **Short mirrors moved the gain DAC 2:1 over corners.** The DAC's reference passed through three short
+  mirrors (L = 0.15-0.18 um) at unequal drain voltages, and Mo1 ran at 0.9 mA at ss_cold and 2.0 mA at
+  ff_cold for one ib. Fix: ib ends in 14 long units (L = 1 um), the DAC and the level-shift sink are copies
+  of them, and one short PMOS mirror remains: Mo1 1.16 to 1.60 mA at code 8.
+- **Long PMOS mirrors ate the supply.** A pfet_01v8 of L = 0.5 um needs 1.39 V of Vsg at 50 uA at tt and
+  1.48 V at ss_cold (its threshold rises with length), which left the NMOS below the first cut's PMOS
+  reference 0.14 V at 1.62 V. Fix: L = 0.18 um, 20 um wide, 1.05 V at ss_cold.
+- **A replica-fed load leg left the output level to mismatch.** Mpl mirrored from a one-finger replica of
+  a 2 mA transconductor differs from it by about 8 % (one sigma of a 0.36 um^2 finger), which through the
+  2 k return to mid-rail moves out by about 0.3 V. Fix: Mpl's gate follows out through 61 k with 1.8 pF
+  to vdd, so Mpl carries Mo2's current below a few MHz; a 7 uA sink through the 61 k lifts out 0.43 V
+  above vdd - Vsg, out 0.76-1.21 V over the corners and codes.
+- **NF, open.** 5.7 dB at tt and 6.9 dB at ss_hot (LNA bench, 290 K source) against the 4.5 dB budget:
+  Min's own noise is 40 % of the output noise (F - 1 = 1.4, the common-gate bound), Rlna and Rp 17 %,
+  Mo1 8 %. A noise-cancelling or gm-boosted input would need a second input device of about 100 mS or an
+  inverting amplifier at Min's gate; not tried.
