@@ -7,8 +7,11 @@
 
 source [file join [file dirname [info script]] fixture.tcl]
 
+# The burst is small: rectification in the first stages puts a baseband tail
+# at the output that grows with the square of the amplitude and pulls the
+# centroid (29 ps at 2 mV, 3.5 ps at 0.5 mV on setting 0 at tt).
 namespace eval ::pulse {
-    variable amplitude 20e-3
+    variable amplitude 0.2e-3
     variable carrier   4e9
     variable sigma     0.3e-9
     variable centre    1.2e-9

@@ -119,3 +119,8 @@ Each entry names what failed, its cause and the fix.
   Min's own noise is 40 % of the output noise (F - 1 = 1.4, the common-gate bound), Rlna and Rp 17 %,
   Mo1 8 %. A noise-cancelling or gm-boosted input would need a second input device of about 100 mS or an
   inverting amplifier at Min's gate; not tried.
+- **Pulse arrival was hundreds of picoseconds late.** With a 20 mV burst the LNA's output node shifted its
+  DC level with the envelope and recovered slowly, and the chain passed that baseband tail to the load,
+  where it outweighed the 4 GHz pulse in the energy centroid (setting 0: 995 ps against 411 ps from AC).
+  Fix: a 0.2 mV burst, inside the small-signal range that the AC delay describes; the error fell from
+  29 ps at 2 mV to 3.5 ps at 0.5 mV.
