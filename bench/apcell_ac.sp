@@ -5,11 +5,17 @@
 * A 50 ohm source drives a bypassed cell, whose link feeds the cell under
 * test; a bypassed cell and the terminator load it. The cell's transfer is
 * the current out of its dout over the current into its lin, read by two
-* 0 V probes. Group delay is the phase step over +/-10 MHz.
+* 0 V probes: one stage, cell plus the link it drives. Group delay is the
+* phase step over +/-10 MHz. Every ib pin takes an ideal 50 uA, so the
+* cell is seen at its nominal bias at every corner; cell_op runs the bias
+* block itself. The taps are the real ones: off on the cells, on on the
+* terminator (delay mode). The effective ratio is k gm1 / (gm2 + gmb2)
+* with the degeneration, from the devices' small-signal currents at 4 GHz,
+* at codes 0, 16 and 31.
 
-.param llink = 2.4n
-.param l24   = 0.356n
-.param l12   = 0.172n
+.param llink = 3.8n
+.param l24   = 0.383n
+.param l12   = 0.182n
 
 * ---------------------------------------------------------------------------
 * Supply, stimulus and bias
@@ -21,6 +27,10 @@ Iba     vdd   a_ib  50u
 Ibd     vdd   d_ib  50u
 Ibb     vdd   b_ib  50u
 Ibt     vdd   t_ib  50u
+Ita     vdd   a_tib 50u
+Itd     vdd   d_tib 50u
+Itb     vdd   b_tib 50u
+Itt     vdd   t_tib 50u
 
 * ---------------------------------------------------------------------------
 * Controls: neighbours bypassed at code 16, cell under test set below
@@ -54,16 +64,13 @@ Xlb     b_dout t_lin coil lval={llink}
 Xt      t_lin t_g   t_ib vdd 0 term
 
 * ---------------------------------------------------------------------------
-* Tap inputs, deselected (transistor stand-ins, tail off)
+* Taps and the summing load
 * ---------------------------------------------------------------------------
-XTa     vdd a_g  a_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTaoff  a_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTd     vdd d_g  d_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTdoff  d_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTb     vdd b_g  b_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTboff  b_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTt     vdd t_g  t_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTtoff  t_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTa     a_g   sumx  0     a_tib vdd 0 tap
+XTd     d_g   sumx  0     d_tib vdd 0 tap
+XTb     b_g   sumx  0     b_tib vdd 0 tap
+XTt     t_g   sumx  hi    t_tib vdd 0 tap
+XRsum   vdd   sumx  0     sky130_fd_pr__res_high_po_5p73 l=1.5
 
 .control
 set num_threads=1
@@ -77,9 +84,12 @@ let gm2  = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gm]
 let gmb2 = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gmbs]
 let gds2 = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gds]
 let ratio_dev = gm1/(gm2 + gmb2)
-echo "gm1_ms = $&gm1"
-echo "gm2_ms = $&gm2"
-echo "gmb2_ms = $&gmb2"
+let gm1ms = gm1*1000
+let gm2ms = gm2*1000
+let gmb2ms = gmb2*1000
+echo "gm1_ms = $&gm1ms"
+echo "gm2_ms = $&gm2ms"
+echo "gmb2_ms = $&gmb2ms"
 echo "ratio_device = $&ratio_dev"
 set gm1 = $&gm1
 set gmb1 = $&gmb1
@@ -147,7 +157,7 @@ let spread = max(max($hm0, $hm12), $hm24) - min(min($hm0, $hm12), $hm24)
 echo "state_spread_db = $&spread"
 
 * ---------------------------------------------------------------------------
-* State ratio r = |H24 / H0| and its tilt at codes 0, 16, 31
+* State ratio r = |H24 / H0|, its tilt and the gm ratio at codes 0, 16, 31
 * ---------------------------------------------------------------------------
 alter vd12 dc = 0
 foreach code 0 16 31
@@ -169,12 +179,30 @@ foreach code 0 16 31
     alter vt4 dc = $vh
   end
   alter vd24 dc = 0
+  op
+  let gm1c  = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gm]
+  let gmb1c = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gmbs]
+  let gds1c = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gds]
+  let gm2c  = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gm]
+  let gmb2c = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gmbs]
+  let gds2c = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gds]
+  set gm1c = $&gm1c
+  set gmb1c = $&gmb1c
+  set gds1c = $&gds1c
+  set gm2c = $&gm2c
+  set gmb2c = $&gmb2c
+  set gds2c = $&gds2c
   ac lin 173 3.09e9 4.81e9
   let h0 = i(vout)/i(vin)
   let h0lo = mag(h0[1])
   let h0hi = mag(h0[171])
   set h0lo = "$&h0lo"
   set h0hi = "$&h0hi"
+  let id1c = $gm1c*(v(d_g) - v(d_s1)) - $gmb1c*v(d_s1) + $gds1c*(v(xd.cd) - v(d_s1))
+  let id2c = $gm2c*(v(xd.i) - v(xd.vg2)) + $gmb2c*v(xd.i) + $gds2c*(v(xd.i) - v(xd.d2))
+  let rc = mag(id1c[91]/id2c[91])
+  set rc{$code} = "$&rc"
+  echo "ratio_effective_code{$code} = $&rc"
   alter vd24 dc = $vh
   ac lin 173 3.09e9 4.81e9
   let h24 = i(vout)/i(vin)
@@ -188,5 +216,9 @@ foreach code 0 16 31
     echo "t0_db = $&tilt"
   end
 end
+let up = ($rc0/$rc16 - 1)*100
+let down = (1 - $rc31/$rc16)*100
+echo "ratio_up_pct_code0 = $&up"
+echo "ratio_down_pct_code31 = $&down"
 .endc
 .end

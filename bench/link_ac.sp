@@ -3,16 +3,16 @@
 * link_ac.sp  link loss and group delay flatness, cell k to cell k+1
 * ---------------------------------------------------------------------------
 * An AC current stimulus at cell k's dout stands for its drain current. The
-* link is cell k's own dout loading (Cd, RL, PMOS leg and drains), the coil
-* and cell k+1's Cc and input node capacitance Cn, a pi section ended in
-* M2's source. The output is the current that M2 conveys, from its
-* small-signal parameters at the operating point and the AC node voltages.
-* The current into lin (read by a 0 V probe) is printed too. Group delay is
-* the phase step over +/-10 MHz.
+* link is cell k's own dout loading (legs, cascode drains, servo sense), the
+* coil, and cell k+1's Cc and input node, a pi section ended in M2's
+* source. The output is the current that M2 conveys, from its small-signal
+* parameters at the operating point and the AC node voltages; the current
+* into lin (0 V probe) is printed too. Group delay is the phase step over
+* +/-10 MHz. Ideal 50 uA bias; real taps, on for the terminator.
 
-.param llink = 2.4n
-.param l24   = 0.356n
-.param l12   = 0.172n
+.param llink = 3.8n
+.param l24   = 0.383n
+.param l12   = 0.182n
 
 * ---------------------------------------------------------------------------
 * Supply, bias and stimulus
@@ -22,6 +22,9 @@ Vhi     hi    0     {vdd}
 Ibk     vdd   k_ib  50u
 Ibn     vdd   n_ib  50u
 Ibt     vdd   t_ib  50u
+Itk     vdd   k_tib 50u
+Itn     vdd   n_tib 50u
+Itt     vdd   t_tib 50u
 Rterm   k_lin 0     50
 Iinj    0     k_dout dc 0 ac 1
 
@@ -40,14 +43,12 @@ Xln     n_dout t_lin coil lval={llink}
 Xt      t_lin t_g   t_ib vdd 0 term
 
 * ---------------------------------------------------------------------------
-* Tap inputs, deselected (transistor stand-ins, tail off)
+* Taps and the summing load
 * ---------------------------------------------------------------------------
-XTk     vdd k_g  k_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTkoff  k_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTn     vdd n_g  n_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTnoff  n_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTt     vdd t_g  t_ts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTtoff  t_ts 0   0    0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTk     k_g   sumx  0     k_tib vdd 0 tap
+XTn     n_g   sumx  0     n_tib vdd 0 tap
+XTt     t_g   sumx  hi    t_tib vdd 0 tap
+XRsum   vdd   sumx  0     sky130_fd_pr__res_high_po_5p73 l=1.5
 
 .control
 set num_threads=1

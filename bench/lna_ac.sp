@@ -1,6 +1,6 @@
-* lna_ac: LNA match, current gain, group delay and noise figure
+* lna_ac: LNA match, current gain, gain code, group delay and noise figure
 * ---------------------------------------------------------------------------
-* lna_ac.sp  LNA AC and noise into cell 1
+* lna_ac.sp  LNA AC, gain code and noise into cell 1
 * ---------------------------------------------------------------------------
 
 * ---- coils and codes --------------------------------------------------------
@@ -52,12 +52,17 @@ op
 let tk = v(tc) + 273.15
 set tk = "$&tk"
 
-* match, gain and delay at codes 0, 15 and 8 (8 last, for its noise); the
-* 10 MHz grid puts 3.1, 4.0 and 4.8 GHz on points 10, 100 and 180;
-* gd_var_pct is (max - min) / mean of the delay over that band, worst code
+* match, gain and delay at every code; the 10 MHz grid puts 3.1, 4.0 and
+* 4.8 GHz on points 10, 100 and 180; gd_var_pct is (max - min) / mean of the
+* delay over that band, worst code; a step is the gain change from one code
+* to the next at 4 GHz (a negative smallest step would be a non-monotonic
+* code)
 set s11w = -100
 set gdvw = 0
-foreach c 0 15 8
+set stepmax = -100
+set stepmin = 100
+set gprev = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   reset
   ac lin 201 3e9 5e9
@@ -74,12 +79,31 @@ foreach c 0 15 8
   set gdvw = "$&gdv"
   let gi40 = gidb[100]
   set gi40_c$c = "$&gi40"
+  if $c > 0
+    let step = gi40 - $gprev
+    let smax = max(step, $stepmax)
+    let smin = min(step, $stepmin)
+    set stepmax = "$&smax"
+    set stepmin = "$&smin"
+  end
+  set gprev = "$&gi40"
 end
+
+* band figures and noise at the nominal code 8
+alterparam code = 8
+reset
+ac lin 201 3e9 5e9
+let gi = i(vlk)/i(vin)
+let gidb = db(gi)
+let gd = -deriv(cph(gi))/(2*pi)*1e12
 let gi31 = gidb[10]
+let gi40 = gidb[100]
 let gi48 = gidb[180]
 let gd31 = gd[10]
 let gd40 = gd[100]
 let gd48 = gd[180]
+let below = $gi40_c0 - $gi40_c8
+let above = $gi40_c15 - $gi40_c8
 let range = $gi40_c15 - $gi40_c0
 echo "s11_max_db = $s11w"
 echo "gi31_db = $&gi31"
@@ -87,11 +111,15 @@ echo "gi40_db = $&gi40"
 echo "gi48_db = $&gi48"
 echo "gi40_code0_db = $gi40_c0"
 echo "gi40_code15_db = $gi40_c15"
+echo "gain_code0_rel_db = $&below"
+echo "gain_code15_rel_db = $&above"
 echo "gd31_ps = $&gd31"
 echo "gd40_ps = $&gd40"
 echo "gd48_ps = $&gd48"
 echo "gd_var_pct = $gdvw"
 echo "gain_range_db = $&range"
+echo "gain_step_max_db = $stepmax"
+echo "gain_step_min_db = $stepmin"
 
 * noise figure: the source resistor sits at the simulation temperature
 noise v(lin) vs lin 1 4e9 4e9

@@ -1,6 +1,6 @@
-* lna_op: LNA operating point at the end gain codes
+* lna_op: LNA operating point at every gain code
 * ---------------------------------------------------------------------------
-* lna_op.sp  LNA headroom and output level at gain codes 0 and 15
+* lna_op.sp  LNA headroom and output level at every gain code
 * ---------------------------------------------------------------------------
 
 * ---- coils and codes --------------------------------------------------------
@@ -42,32 +42,43 @@ Iib2     vddn ib2  50u
 
 .control
 set num_threads=1
+
+* smallest Vds - Vdsat of the signal path at every code; the steered
+* cascodes are read through their always-passing units and the largest
+* switched group
 set margin = 10
-foreach c 0 15
+set outlo = 10
+set outhi = -10
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   reset
   op
-  let nm = vector(8)
+  let nm = vector(11)
   let nm[0] = @m.xdut.xmin.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmin.msky130_fd_pr__nfet_01v8[vdsat]
   let nm[1] = @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
   let nm[2] = @m.xdut.xmo1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-  let nm[3] = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-  let nm[4] = @m.xdut.xmo2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmo2.msky130_fd_pr__nfet_01v8[vdsat]
-  let nm[5] = @m.xdut.xmco.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmco.msky130_fd_pr__nfet_01v8[vdsat]
-  let nm[6] = abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
-  let nm[7] = $margin
+  let nm[3] = @m.xdut.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[4] = @m.xdut.xmc2c.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc2c.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[5] = @m.xdut.xmo2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmo2.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[6] = @m.xdut.xmca.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmca.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[7] = @m.xdut.xmcp2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmcp2.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[8] = @m.xdut.xmcd2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmcd2.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm[9] = abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
+  let nm[10] = $margin
   let low = vecmin(nm)
   set margin = "$&low"
-  let outdc = v(out)
+  let lo = min(v(out), $outlo)
+  let hi = max(v(out), $outhi)
+  set outlo = "$&lo"
+  set outhi = "$&hi"
   let idd = -i(vdd)*1e3
-  set out_c$c = "$&outdc"
   set idd_c$c = "$&idd"
 end
 let ibroom = v(vdd) - v(ib)
 echo "vds_margin_min = $margin"
 echo "ib_headroom_v = $&ibroom"
-echo "out_dc_code0 = $out_c0"
-echo "out_dc_code15 = $out_c15"
+echo "out_dc_min = $outlo"
+echo "out_dc_max = $outhi"
 echo "idd_code0_ma = $idd_c0"
 echo "idd_code15_ma = $idd_c15"
 

@@ -184,3 +184,15 @@ harness::case trim_missing_amplitude_fails {
     harness::fails {trim::run {apply {{s t f} {return {0.5}}}} ::synth::apply $constants} "*1 amplitudes for 2*" "one amplitude for two frequencies"
     harness::fails {trim::run ::synth::measure ::synth::apply [dict create gain_db 3]} "*ratio_db is missing*" "no ratio target"
 }
+
+# A corner moves every cell alike: gm1 3 % high in all six cells gives
+# a = 1.06. The ratio words stay at 16; the gain step, on setting 12 with
+# every cell in its 24 ps state, finds |H| 2.73 dB high over six cells at
+# 4 GHz (the synthetic cell's formula, evaluated apart), 5.46 codes of
+# 0.5 dB, so code 3 is nearest.
+harness::case trim_common_corner_shift_left_to_gain {
+    ::synth::reset [lrepeat 6 24.72e-3]
+    set result [trim::run ::synth::measure ::synth::apply $constants]
+    harness::equal [dict get $result ratio] {16 16 16 16 16 16} "ratio words"
+    harness::equal [dict get $result gain] 3 "gain code"
+}

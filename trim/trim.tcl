@@ -9,9 +9,13 @@
 # Ratio step, cell k = 1 .. 6: the state ratio
 #   r_k(f) = |S21(setting 2k)| / |S21(setting 2k-2)| = |H_k,24(f) / H_k,0(f)|
 # leaves only cell k: the node poles, the stage gains and the other cells'
-# codes divide out. Its levels at 3.1 and 4.8 GHz are aimed at the design's
-# characterised levels at the nominal ratio word; the nearest code wins, with
-# no acceptance window. The tilt r_k(4.8) / r_k(3.1) is reported against t0.
+# codes divide out. Its levels at 3.1 and 4.8 GHz are aimed at the mean of
+# the six cells' levels at the nominal ratio word, measured at the same
+# corner; the nearest code wins, with no acceptance window. A corner moves
+# M1's Cgs term, and so r_k, alike in all six cells: a target fixed at tt
+# would mistrim every cell at a slow corner by about 12 % of its ratio. The
+# common ratio is held by the constant-gm bias, the common gain by the gain
+# step. The tilt r_k(4.8) / r_k(3.1) is reported against t0.
 # A ratio between two taps would hold the next node's 1/gm2 as well, which
 # carries one cell's error into its neighbours, so it is not used.
 # Gain step: the LNA gain code that puts |S21(setting 12, 4 GHz)| at the target.
@@ -25,6 +29,7 @@ namespace eval ::trim {
     variable gain_codes 16
     variable ratio_nominal 16
     variable gain_nominal 8
+    variable gain_target_code 2
     variable band {3.1e9 4.8e9}
     variable centre 4e9
     variable delay_tap 6
@@ -134,11 +139,12 @@ proc ::trim::evaluate_gain {measure apply target code} {
 # ===========================================================================
 
 # constants: dict with
-#   ratio_db  {r_k at 3.1 GHz, r_k at 4.8 GHz} in dB, characterised at the
-#             nominal ratio word (t0 is their difference)
+#   ratio_db  {r_k at 3.1 GHz, r_k at 4.8 GHz} in dB, characterised at tt at
+#             the nominal ratio word (t0 is their difference); reported only
 #   gain_db   |S21(setting 12, 4 GHz)| target in dB
 # Returns dict: ratio {codes} gain code ratio_error_db {..} tilt_db {..}
-# gain_error_db e. Raises an error, with no codes returned, on any failure.
+# gain_error_db e target_db {..}. Raises an error, with no codes returned, on
+# any failure.
 proc ::trim::run {measure apply constants} {
     variable cells
     variable ratio_codes
@@ -152,13 +158,20 @@ proc ::trim::run {measure apply constants} {
             error "trim: constant $key is missing"
         }
     }
-    set targets [measure::numbers [dict get $constants ratio_db] "ratio target" 2]
-    if {[llength $targets] != 2} {
+    set characterised [measure::numbers [dict get $constants ratio_db] "characterised ratio" 2]
+    if {[llength $characterised] != 2} {
         error "trim: ratio_db needs two levels, at 3.1 and 4.8 GHz"
     }
     set gain_target [measure::number [dict get $constants gain_db] "gain target"]
 
     set state [dict create ratio [lrepeat $cells $ratio_nominal] gain $gain_nominal]
+    {*}$apply $state
+    set targets {0.0 0.0}
+    for {set k 1} {$k <= $cells} {incr k} {
+        lassign [state_ratio_db $measure $k] low high
+        set targets [list [expr {[lindex $targets 0] + $low / $cells}] \
+                         [expr {[lindex $targets 1] + $high / $cells}]]
+    }
     set errors {}
     for {set k 1} {$k <= $cells} {incr k} {
         lassign [search [list ::trim::evaluate_ratio $measure $apply $k $targets] \
@@ -180,5 +193,6 @@ proc ::trim::run {measure apply constants} {
     {*}$apply $state
 
     return [dict create ratio [dict get $state ratio] gain [dict get $state gain] \
-                ratio_error_db $errors tilt_db $tilts gain_error_db $residual]
+                ratio_error_db $errors tilt_db $tilts gain_error_db $residual \
+                target_db $targets]
 }

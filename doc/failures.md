@@ -124,3 +124,55 @@ Each entry names what failed, its cause and the fix.
   where it outweighed the 4 GHz pulse in the energy centroid (setting 0: 995 ps against 411 ps from AC).
   Fix: a 0.2 mV burst, inside the small-signal range that the AC delay describes; the error fell from
   29 ps at 2 mV to 3.5 ps at 0.5 mV.
+
+## LNA, third pass (gain code range)
+
+- **A linear steered share cannot span the code.** A share (a + code) / (a + 15) of Mo2's current spans
+  20 log((a + 15) / a) with a first step of 20 log((a + 1) / a): 12 dB needs a <= 5, steps under 1.5 dB need
+  a >= 6. Fix: g2..g0 steer Mo2's current into out, (8 + code) of 15 cascode units, and g3 steers Mo1's
+  current into the RB node, 16 or 7 of 16 units, so the shares multiply: 12.5 to 13.3 dB over the corners,
+  code 0 at -6.8 dB and code 15 at +5.8 to +6.4 dB about code 8, steps 0.35 to 1.14 dB, monotonic.
+- **Current gain at code 8, open.** With code 15 passing everything, code 8 sits 6 dB below the full
+  current gain, which must then reach 26 dB at tt; at 7 mA it levels off at 23.1-23.3 dB whatever the
+  split of current and fingers between Mo1 and Mo2 (both nodes sit near their RC limit, so width buys
+  little). |G_i(4 GHz)| at code 8 is 17.1 dB (7.2) at tt against 20 dB.
+- **Delay at the MSB-off codes, open.** At ff_cold codes 0-7 vary their delay by 7.7 % over the band, codes
+  8-15 by 5.9 %. Not the RB node's DC level, which moves with the first stage's passed current: an ideal
+  source that restored it left the 7.7 %. A path that skips the first-stage share (signal on vcas from the
+  input cascode) likely weighs more when that share is 7 dB down; not traced further.
+
+## All-pass cell and terminator, second pass (stage loss)
+
+- **The link wants the opposite of the first guess.** A current-driven pi section Cd - L - Cn into R is
+  Butterworth at Cd : L : Cn = 1.5 : 1.33 : 0.5, not 0.5 : 1.33 : 1.5, and its third-order term fixes
+  R Cn. With 340 fF on node i (M1's gate through Cg 180 fF, M2 70 fF, bottom plates, tap, wires), a
+  section whose delay varies 5 % or less loses 1.8 dB from the real dout (133 fF, 0.94 mS, 3.8 nH coil)
+  and would lose 0.5 dB from a dout with half that capacitance and a third of that conductance (7.7 nH).
+  Fix, partly: M3 at 40/0.25 instead of 60/0.25, Cc and Cg on cap_mim_m3_2 with the bottom plate on
+  node i, M1 at 130 um, cascodes at 60 and 30 um, the coil at 3.8 nH. A bypassed stage loses 1.83 dB at
+  4 GHz at tt and 2.36 dB at ss_hot (3.66 and 4.50 before); open against 1 and 1.5 dB.
+- **A PMOS cascode at dout did not help.** At 3.5 mA a 0.15 um pfet has 3 mS of output conductance and
+  its source node carries its own Cgs plus the legs' drains, so the cascode still showed 0.8 mS and 90 fF
+  at 4 GHz, no better than one leg, and cost 0.3 V that the M2 stack needs. Fix: single legs at 0.42 V of
+  Vdsat (narrow, about 70 fF of drain), no resistor on dout: dout carries 133 fF and 0.94 mS.
+- **dout's level without a load resistor.** With RL gone, dout's level rests on the legs' 1.6 k of output
+  resistance: 1 % of mismatch between the legs and the NMOS side moves it 60 mV, and the replicas drift
+  5-10 % against the devices over the corners. Fix: an integrating servo (long lvt pair, 10 pF) compares
+  dout with 0.63 vdd and takes current back from the Pleg1 diode through Pservo. A first version drove a
+  leg at dout: its drain added 25 fF and 0.2 mS there; a first integrator had 10-25 degrees of phase
+  margin. Now 50 degrees or more, unity gain 0.25-1 MHz, dout within 10 mV of its reference (43 mV at
+  ss_cold, code 31).
+- **Replica feeds out of saturation.** Feeds mirrored from the legs' gates (0.3-0.4 V overdrive) left
+  the M1 and M2 replica stacks starved at ss_hot, which moved node i and gm1. Fix: low-overdrive feeds
+  (l = 1) and lvt cascodes. The M2 cascode gate still needs node i + Vds2 + Vgs of the cascode, about
+  1.5 V at ss_hot, so Pgate2 sits 45 mV into triode there at code 31; open.
+- **State levels moved with temperature.** The metal level resistors (0.32 %/K) against the coils' fixed
+  ESR spread the states 0.12-0.16 dB at the corners. Fix: li1 resistors (0.06 %/K); 0.02-0.04 dB at tt,
+  ss_hot and ff_cold. At ss_cold, code 16 sits at a ratio of 1.90 and the states spread 0.14 dB; open
+  until the trim moves the code.
+- **Trim range against power.** (48 + code) / 64 of I2 moved the ratio only -12 % at code 31 at the ss
+  corners (gm2 + gmb2 grows as I2 to the 0.35-0.45), and a wider I2 range broke 4.5 mA at ss_hot, where the
+  bias block gives 58 uA. Fix: I2 = (15 + code) / 31 of nominal while Psteer takes I1 down as the code
+  rises: the cell's current moves 4 %, the ratio +53..+68 % / -17..-23 % over the corners.
+- **Bench taps.** The first benches loaded the gate nodes with an 8 um stand-in, 10 fF; the tap's real
+  input is about 28 fF. Fix: the benches instance the tap cell (off on the cells, on on the terminator).
