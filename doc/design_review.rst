@@ -96,8 +96,9 @@ The table lists each failing case with its severity, its fix and its cover.
      - M1's Cgs with Ls tilts the state ratio by +0.34 to +0.62 dB across the
        band at the ideal ratio, so a search for 0 dB tilt ends on an end code.
      - blocks every trimmed row
-     - The trim aims at the characterised levels of r_k at the nominal word;
-       a series resistor in the L24 arm cancels the level step.
+     - The trim aims r_k at the six cells' mean at the same corner, which
+       carries the Cgs tilt, not at 0 dB; the bypass arms' resistors set
+       the state levels equal at 4 GHz.
      - bench ``apcell_ac`` (r at codes 0, 16, 31); test
        ``trim_node_pole_and_cgs_tilt``.
    * - DR11
@@ -110,7 +111,8 @@ The table lists each failing case with its severity, its fix and its cover.
      - A fixed 1 to 2 ohm bypass exceeds the coils' ESR, and holding Ron
        over corners needs a switch that detunes L24.
      - blocks S21 spread
-     - Each bypass arm equals its coil's ESR at tt; a small switch.
+     - Three equal switches, one on in each state, so Ron is alike in every
+       state at every corner; a metal resistor per arm sets the levels.
      - bench ``apcell_ac`` at ss_cold and ff_cold; bench ``channel``.
    * - DR13
      - M2's noise reaches the output about twice over and M3's enters like
@@ -145,12 +147,13 @@ The second review's cases, each with what was done about it.
      - A trim on the tilt of r_k barely senses the gm ratio (0.05 dB for
        10 %), so six cells can leave the LNA's gain range.
      - blocks trim at corners
-     - The search aims at the levels of r_k at both band edges, whose
-       sensitivity is higher than the tilt's, and takes the nearest code with
-       no acceptance window. A ratio between taps was rejected: it carries the
-       next node's 1/gm2 and passes one cell's error to its neighbours.
-     - tests ``trim_known_gains_both_orders``; bench ``channel`` trim codes
-       and gain code at every corner.
+     - The search aims each cell's r_k at both band edges at the mean of the six cells' r_k at the
+       same corner, taking the nearest code with no acceptance window: the cells' differences are
+       trimmed, and the common shift that a corner gives all cells alike is left to the gain step, whose
+       code now spans 12.5 to 13.3 dB by current steering. A ratio between taps was rejected: it carries
+       the next node's 1/gm2 and passes one cell's error to its neighbours.
+     - tests ``trim_known_gains_both_orders``, ``trim_common_corner_shift_left_to_gain``; bench
+       ``channel`` trim codes and gain code at every corner.
    * - R2-3
      - Trim words registered on load would hold the reset word, not the pins.
      - blocks every row in use

@@ -26,8 +26,29 @@ common-gate input. The coils are lumped models with a Q of 10 at 4 GHz and sit o
 
 ## 2. Results
 
-The table gives the first cut's figures, schematic, from the runs named. Limits are the specification's.
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/tobttd.toml` of this commit's circuits on the
+schematic (no layout is drawn yet), after the production trim at each corner unless the row says
+otherwise. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C.
+
+| row (bench) | limit | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| delay line, worst distance from the line (channel) | <= 4 ps | 0.33 | 0.36 | 0.58 | 0.54 | met |
+| full scale, setting 12 less 0 (channel) | 122.4 to 165.6 ps | 154.2 | 160.1 | 155.3 | 148.2 | met |
+| group delay variation, worst setting (channel) | <= 15 % | 5.4 | 5.6 | 6.6 | 3.8 | met |
+| S21 spread over 13 settings (channel) | <= 1.5 dB | 0.54 | 2.27 | 0.40 | 1.17 | missed at ss_cold |
+| S11, worst over band and settings (channel) | <= -10 dB | -20.7 | -16.0 | -20.3 | -20.7 | met |
+| NF at 4 GHz, setting 12, 290 K source (channel, .noise) | <= 10 dB | 19.2 | 17.8 | 20.0 | 17.4 | missed |
+| power, buffer excluded (channel) | <= 100 mW | 55.3 | | | | met |
+| pulse through every setting, distance from the line (pulse) | <= 4 ps | 0.32 | | | | met |
+| pulse against AC group delay (pulse) | <= 4 ps | 1.62 | 2.70 | 2.01 | 2.31 | met |
+| sigma of full scale before trim, 30 samples (untrimmed) | <= 3 ps | 3.31 | | | | missed |
+| bias start-up after a 1 us and a 100 us ramp (startup) | <= 5 us | 1.06 | 1.09 | 1.09 | 1.04 | met |
+| bias loop gain, Cx 2 to 50 pF on rref (bias_loop) | <= -3 dB | -7.7 | -7.1 | -7.6 | -7.9 | met |
+| input P1dB at 4 GHz (p1db, stretch) | >= -12 dBm | -29.0 | | | | missed, stretch |
+
+The trim's gain codes were 2, 14, 5 and 6 at tt, ss_cold, ss_hot and ff_cold; every ratio word stayed at
+16, as the schematic runs carry no mismatch. The channel's delay at setting 0 is 400.7 ps at tt, and one
+bypassed cell with its link delays 38.8 ps and loses 1.83 dB at 4 GHz (bench apcell_ac, tt).
 
 ## 3. Set-up and use
 

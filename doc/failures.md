@@ -176,3 +176,14 @@ Each entry names what failed, its cause and the fix.
   rises: the cell's current moves 4 %, the ratio +53..+68 % / -17..-23 % over the corners.
 - **Bench taps.** The first benches loaded the gate nodes with an 8 um stand-in, 10 fF; the tap's real
   input is about 28 fF. Fix: the benches instance the tap cell (off on the cells, on on the terminator).
+- **The trim mistrimmed every cell at ss_cold.** Aimed at r_k levels characterised at tt, the search moved
+  all six ratio words from 16 to 24 at ss_cold: the Cgs term moves r_k alike in every cell at a corner, so
+  the tt levels pointed about 12 % away from the all-pass ratio there and the channel lost about 6 dB, more
+  than the gain code could return. Fix: each cell is aimed at the mean of the six cells' r_k at nominal
+  words, measured at the same corner; the trim removes the cells' differences and leaves the common ratio
+  to the constant-gm bias and the common gain to the gain step.
+- **The gain target was out of reach at ss_cold.** Characterised at tt on gain code 8, the target sat at
+  the top of the corners' spread: at a fixed code the channel is about 10 dB lower at ss_cold (its common
+  ratio is 1.87 against 2.0 at tt), and ss_cold fell 4.3 dB short at code 15. Fix: the target is tt's gain
+  at code 2, where the ranges of all four corners overlap (codes 2, 14, 5 and 6 at tt, ss_cold, ss_hot and
+  ff_cold). The channel's NF rises with the lower LNA output, and stays in signoff/pending.
