@@ -30,10 +30,4 @@ proc main {} {
     fixture::stop
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch main message]} {
-        fixture::stop
-        puts stderr "characterise bench failed: $message"
-        exit 1
-    }
-}
+fixture::run_if_main [info script] characterise

@@ -327,6 +327,19 @@ proc ::fixture::supply_power {stop from} {
     return [expr {-$current * $vdd}]
 }
 
+# Runs the calling bench's main when that bench is the script tclsh was
+# given; a failure stops ngspice and exits non-zero, so no figure is printed.
+proc ::fixture::run_if_main {script name} {
+    if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[catch main message]} {
+        stop
+        puts stderr "$name bench failed: $message"
+        exit 1
+    }
+}
+
 # Prints a figure for signoff; nothing else goes to stdout.
 proc ::fixture::figure {name value} {
     puts [format "%s = %.6g" $name $value]
