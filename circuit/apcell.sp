@@ -28,10 +28,22 @@ XCvp1       vp1      vdd                        sky130_fd_pr__cap_mim_m3_1     w
 XMfeedcas   casfeed  ib       vss      vss      sky130_fd_pr__nfet_01v8        w=3.024  l=1    nf=1  ad=0.877  as=0.877  pd=6.628 ps=6.628 $ replica feed, 1.26 x
 XPsteer     casfeed  dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=0.42   l=2.6  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ I1 down as the code takes I2 up
 XPcasdiode  casfeed  casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=2.5    l=1    nf=1  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ low-overdrive diode
-XPcas       vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20     l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current
-XRshift     vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                     $ M1 Vds about 0.3 V
-XMcasrep    vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger
-XM1rep      xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger
+XPcasa      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20     l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current, unit 1 of 4
+XPcasb      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20     l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current, unit 2 of 4
+XPcasc      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20     l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current, unit 3 of 4
+XPcasd      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20     l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current, unit 4 of 4
+XRshifta    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                     $ M1 Vds about 0.3 V, unit 1 of 4
+XRshiftb    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                     $ M1 Vds about 0.3 V, unit 2 of 4
+XRshiftc    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                     $ M1 Vds about 0.3 V, unit 3 of 4
+XRshiftd    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                     $ M1 Vds about 0.3 V, unit 4 of 4
+XMcasrepa   vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger, unit 1 of 4
+XMcasrepb   vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger, unit 2 of 4
+XMcasrepc   vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger, unit 3 of 4
+XMcasrepd   vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger, unit 4 of 4
+XM1repa     xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger, unit 1 of 4
+XM1repb     xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger, unit 2 of 4
+XM1repc     xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger, unit 3 of 4
+XM1repd     xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger, unit 4 of 4
 XCvcas      vcas     vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ cascode gate, AC ground
 XCvg1       vg1      vss                        sky130_fd_pr__cap_mim_m3_1     w=15.81 l=15.81                                             $ replica gate bypass
 XRgate      vg1      gtap     vss               sky130_fd_pr__res_high_po_0p35 l=19.13                                                     $ gate DC feed, far above 1/wCg

@@ -5,6 +5,6 @@
 # nominal ratio words (16); the gain target at gain code 2. Do not edit by hand.
 
 set ::trim::constants [dict create \
-    ratio_db {0.0967 0.0605} \
+    ratio_db {0.0967 0.0604} \
     tilt_db  -0.0362 \
-    gain_db  -6.330]
+    gain_db  -6.329]

@@ -187,3 +187,10 @@ Each entry names what failed, its cause and the fix.
   ratio is 1.87 against 2.0 at tt), and ss_cold fell 4.3 dB short at code 15. Fix: the target is tt's gain
   at code 2, where the ranges of all four corners overlap (codes 2, 14, 5 and 6 at tt, ss_cold, ss_hot and
   ff_cold). The channel's NF rises with the lower LNA output, and stays in signoff/pending.
+- **Delay spread over mismatch, 3.31 ps before trim (limit 3 ps).** M1 (130 um) took its current 104:1 from a
+  replica of half a finger (1.25/0.15 um), whose threshold mismatch set each cell's gm1 and so its
+  sections' delay. Fix: four replica units and four cascode replica units as separate devices at four
+  times the current, fed from four copies of the feed PMOS through four level-shift resistors in parallel.
+  A single feed PMOS four times as wide and a resistor with mult = 4 did not scale (another model bin; the
+  resistor's drop grew fourfold) and moved M1's current by 1.9 %, enough to put ss_cold's gain code on its
+  end; with copies the operating point is the original's to four digits.
