@@ -26,9 +26,9 @@ common-gate input. The coils are lumped models with a Q of 10 at 4 GHz and sit o
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/tobttd.toml` of this commit's circuits on the
-schematic (no layout is drawn yet), after the production trim at each corner unless the row says
-otherwise. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C.
+Every figure below comes from the `signoff run signoff/tobttd.toml` of `.ci/run` on a clean clone of
+commit 38ca20e, on the schematic (no layout is drawn yet), after the production trim at each corner unless
+the row says otherwise. That run ended SIGNOFF OPEN: every failure stands in `signoff/pending`. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C.
 
 | row (bench) | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -38,10 +38,10 @@ otherwise. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_
 | S21 spread over 13 settings (channel) | <= 1.5 dB | 0.54 | 2.27 | 0.40 | 1.17 | missed at ss_cold |
 | S11, worst over band and settings (channel) | <= -10 dB | -20.7 | -16.0 | -20.3 | -20.7 | met |
 | NF at 4 GHz, setting 12, 290 K source (channel, .noise) | <= 10 dB | 19.2 | 17.8 | 20.0 | 17.4 | missed |
-| power, buffer excluded (channel) | <= 100 mW | 55.3 | | | | met |
+| power, buffer excluded (channel) | <= 100 mW | 56.0 | | | | met |
 | pulse through every setting, distance from the line (pulse) | <= 4 ps | 0.32 | | | | met |
 | pulse against AC group delay (pulse) | <= 4 ps | 1.62 | 2.70 | 2.01 | 2.31 | met |
-| sigma of full scale before trim, 30 samples (untrimmed) | <= 3 ps | 3.31 | | | | missed |
+| sigma of full scale before trim, 30 samples (untrimmed) | <= 3 ps | 1.97 | | | | met |
 | bias start-up after a 1 us and a 100 us ramp (startup) | <= 5 us | 1.06 | 1.09 | 1.09 | 1.04 | met |
 | bias loop gain, Cx 2 to 50 pF on rref (bias_loop) | <= -3 dB | -7.7 | -7.1 | -7.6 | -7.9 | met |
 | input P1dB at 4 GHz (p1db, stretch) | >= -12 dBm | -29.0 | | | | missed, stretch |
