@@ -136,8 +136,9 @@ harness::case trim_known_gains_both_orders {
 }
 
 # The node poles and the Cgs term are in every measurement; the ratio divides
-# the poles out and the characterised level carries the Cgs tilt, so a 5 %
-# low cell lands on 16 - 0.05 * 64 = 12.8, away from both end codes.
+# the poles out and the target, the six cells' mean r_k at the same corner,
+# carries the Cgs tilt, so a 5 % low cell lands near 16 - 0.05 * 64 = 12.8
+# (its own share of the mean pulls it slightly), away from both end codes.
 harness::case trim_node_pole_and_cgs_tilt {
     ::synth::reset {24e-3 24e-3 22.8e-3 24e-3 24e-3 24e-3}
     set result [trim::run ::synth::measure ::synth::apply $constants]
