@@ -47,17 +47,17 @@ Vt4     d_t4  0     {vdd}
 * ---------------------------------------------------------------------------
 * Chain
 * ---------------------------------------------------------------------------
-Xa      a_lin a_dout a_g a_s1 a_s2 0 0 0 0 0 0 hi a_ib vdd 0 apcell
+Xa      a_lin a_dout a_g a_s1 a_s2 0 0 0 0 0 0 hi a_ib a_sv a_sv vdd 0 apcell
 Xa24    a_s1  a_s2  coil lval={l24}
 Xa12    a_s2  0     coil lval={l12}
 Xla     a_dout d_lp coil lval={llink}
 Vin     d_lp  d_lin 0
-Xd      d_lin d_dout d_g d_s1 d_s2 d_d12 d_d24 d_t0 d_t1 d_t2 d_t3 d_t4 d_ib vdd 0 apcell
+Xd      d_lin d_dout d_g d_s1 d_s2 d_d12 d_d24 d_t0 d_t1 d_t2 d_t3 d_t4 d_ib d_sv d_sv vdd 0 apcell
 Xd24    d_s1  d_s2  coil lval={l24}
 Xd12    d_s2  0     coil lval={l12}
 Vout    d_dout d_lo 0
 Xld     d_lo  b_lin coil lval={llink}
-Xb      b_lin b_dout b_g b_s1 b_s2 0 0 0 0 0 0 hi b_ib vdd 0 apcell
+Xb      b_lin b_dout b_g b_s1 b_s2 0 0 0 0 0 0 hi b_ib b_sv b_sv vdd 0 apcell
 Xb24    b_s1  b_s2  coil lval={l24}
 Xb12    b_s2  0     coil lval={l12}
 Xlb     b_dout t_lin coil lval={llink}

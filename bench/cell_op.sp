@@ -36,7 +36,7 @@ Vt4     t4    0     0
 * Cell, link and terminator
 * ---------------------------------------------------------------------------
 Rsrc    c_lin 0     50
-Xc      c_lin c_dout c_g c_s1 c_s2 0 vddc t0 t1 t2 t3 t4 c_ib vddc 0 apcell
+Xc      c_lin c_dout c_g c_s1 c_s2 0 vddc t0 t1 t2 t3 t4 c_ib c_sv c_sv vddc 0 apcell
 Xc24    c_s1  c_s2  coil lval={l24}
 Xc12    c_s2  0     coil lval={l12}
 Xlc     c_dout t_lin coil lval={llink}

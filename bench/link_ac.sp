@@ -31,12 +31,12 @@ Iinj    0     k_dout dc 0 ac 1
 * ---------------------------------------------------------------------------
 * Cell k, link, cell k+1 and terminator, all bypassed at code 16
 * ---------------------------------------------------------------------------
-Xk      k_lin k_dout k_g k_s1 k_s2 0 0 0 0 0 0 hi k_ib vdd 0 apcell
+Xk      k_lin k_dout k_g k_s1 k_s2 0 0 0 0 0 0 hi k_ib k_sv k_sv vdd 0 apcell
 Xk24    k_s1  k_s2  coil lval={l24}
 Xk12    k_s2  0     coil lval={l12}
 Xlk     k_dout n_lp coil lval={llink}
 Vlp     n_lp  n_lin 0
-Xn      n_lin n_dout n_g n_s1 n_s2 0 0 0 0 0 0 hi n_ib vdd 0 apcell
+Xn      n_lin n_dout n_g n_s1 n_s2 0 0 0 0 0 0 hi n_ib n_sv n_sv vdd 0 apcell
 Xn24    n_s1  n_s2  coil lval={l24}
 Xn12    n_s2  0     coil lval={l12}
 Xln     n_dout t_lin coil lval={llink}

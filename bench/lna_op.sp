@@ -32,7 +32,7 @@ Xdut     rfin out  lpk  g0 g1 g2 g3 ib vdd 0 lna
 * Cell 1 in its 0 ps state at the nominal trim word; the terminator loads
 * its output as cell 2 would.
 Xlink    out  lin  coil lval={link_l}
-Xcell    lin  dout gt1  s1 s2 0 0 0 0 0 0 vddn ib1 vddn 0 apcell
+Xcell    lin  dout gt1  s1 s2 0 0 0 0 0 0 vddn ib1 ib1_sv ib1_sv vddn 0 apcell
 Xl24     s1   s2   coil lval=0.45n
 Xl12     s2   0    coil lval=0.22n
 Iib1     vddn ib1  50u

@@ -2,7 +2,7 @@
 * apcell.sp  active all-pass delay cell, 0/12/24 ps
 * ---------------------------------------------------------------------------
 
-.subckt apcell lin dout gtap s1 s2 d12 d24 t0 t1 t2 t3 t4 ib vdd vss
+.subckt apcell lin dout gtap s1 s2 d12 d24 t0 t1 t2 t3 t4 ib servo servo_in vdd vss
 
 * Sized for L24 = 0.383 nH, L12 = 0.182 nH and a 3.8 nH link coil, all Q = 10.
 * The link's loss is set by the node capacitances: about 340 fF on the input
@@ -16,7 +16,7 @@
 * the surplus back, so Pleg1 supplies what the NMOS side draws.
 XMbias      ib       ib       vss      vss      sky130_fd_pr__nfet_01v8        w=32     l=1    nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9  $ 64 units of 50 uA
 XMfeed1     vp1      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=13.92  l=1    nf=1  ad=4.037  as=4.037  pd=28.42 ps=28.42 $ 1.45 x the Pleg1 diode share
-XPservo     vp1      servo    vdd      vdd      sky130_fd_pr__pfet_01v8        w=6      l=1    nf=1  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ servo takes diode current
+XPservo     vp1      servo_in vdd      vdd      sky130_fd_pr__pfet_01v8        w=6      l=1    nf=1  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ servo takes diode current
 XPdiode1    vp1      vp1      vdd      vdd      sky130_fd_pr__pfet_01v8        w=0.7212 l=0.35 nf=1  ad=0.2091 as=0.2091 pd=2.022 ps=2.022 $ Pleg1 mirror diode, 1/208
 XCvp1       vp1      vdd                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ Pleg1 gate, AC ground
 

@@ -34,27 +34,27 @@ Xlpeak   lpk   vdd  coil lval={l_peak}
 
 * ---- all-pass chain -----------------------------------------------------------
 Xlink1   n0    l1   coil lval={l_link}
-Xcell1   l1    d1   gt1  s1a s1b d12_0 d24_0 r1_0 r1_1 r1_2 r1_3 r1_4 ib_c1 vdd vss apcell
+Xcell1   l1    d1   gt1  s1a s1b d12_0 d24_0 r1_0 r1_1 r1_2 r1_3 r1_4 ib_c1 sv1 sv1 vdd vss apcell
 Xsec1a   s1a   s1b  coil lval={l_24}
 Xsec1b   s1b   vss  coil lval={l_12}
 Xlink2   d1    l2   coil lval={l_link}
-Xcell2   l2    d2   gt2  s2a s2b d12_1 d24_1 r2_0 r2_1 r2_2 r2_3 r2_4 ib_c2 vdd vss apcell
+Xcell2   l2    d2   gt2  s2a s2b d12_1 d24_1 r2_0 r2_1 r2_2 r2_3 r2_4 ib_c2 sv2 sv2 vdd vss apcell
 Xsec2a   s2a   s2b  coil lval={l_24}
 Xsec2b   s2b   vss  coil lval={l_12}
 Xlink3   d2    l3   coil lval={l_link}
-Xcell3   l3    d3   gt3  s3a s3b d12_2 d24_2 r3_0 r3_1 r3_2 r3_3 r3_4 ib_c3 vdd vss apcell
+Xcell3   l3    d3   gt3  s3a s3b d12_2 d24_2 r3_0 r3_1 r3_2 r3_3 r3_4 ib_c3 sv3 sv3 vdd vss apcell
 Xsec3a   s3a   s3b  coil lval={l_24}
 Xsec3b   s3b   vss  coil lval={l_12}
 Xlink4   d3    l4   coil lval={l_link}
-Xcell4   l4    d4   gt4  s4a s4b d12_3 d24_3 r4_0 r4_1 r4_2 r4_3 r4_4 ib_c4 vdd vss apcell
+Xcell4   l4    d4   gt4  s4a s4b d12_3 d24_3 r4_0 r4_1 r4_2 r4_3 r4_4 ib_c4 sv4 sv4 vdd vss apcell
 Xsec4a   s4a   s4b  coil lval={l_24}
 Xsec4b   s4b   vss  coil lval={l_12}
 Xlink5   d4    l5   coil lval={l_link}
-Xcell5   l5    d5   gt5  s5a s5b d12_4 d24_4 r5_0 r5_1 r5_2 r5_3 r5_4 ib_c5 vdd vss apcell
+Xcell5   l5    d5   gt5  s5a s5b d12_4 d24_4 r5_0 r5_1 r5_2 r5_3 r5_4 ib_c5 sv5 sv5 vdd vss apcell
 Xsec5a   s5a   s5b  coil lval={l_24}
 Xsec5b   s5b   vss  coil lval={l_12}
 Xlink6   d5    l6   coil lval={l_link}
-Xcell6   l6    d6   gt6  s6a s6b d12_5 d24_5 r6_0 r6_1 r6_2 r6_3 r6_4 ib_c6 vdd vss apcell
+Xcell6   l6    d6   gt6  s6a s6b d12_5 d24_5 r6_0 r6_1 r6_2 r6_3 r6_4 ib_c6 sv6 sv6 vdd vss apcell
 Xsec6a   s6a   s6b  coil lval={l_24}
 Xsec6b   s6b   vss  coil lval={l_12}
 Xlink7   d6    l7   coil lval={l_link}
