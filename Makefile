@@ -7,12 +7,15 @@ BENCH   ?= channel
 CORNER  ?= tt
 
 LOGIC_NETLIST = build/logic/delay_decode.sp
+LAYOUT_CELLS  = tap
+LAYOUT_GDS    = $(LAYOUT_CELLS:%=build/layout/%.gds)
+MAGICRC       = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build logic test bench channel characterise signoff clean
+.PHONY: all build logic layout plot test bench channel characterise signoff clean
 
 all: build
 
-build: logic
+build: logic layout
 
 # ---- logic ----
 logic: $(LOGIC_NETLIST)
@@ -21,6 +24,25 @@ $(LOGIC_NETLIST): rtl/delay_decode.sv flow/decode_synth.tcl flow/decode_netlist.
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c flow/decode_synth.tcl
 	tclsh flow/decode_netlist.tcl
+
+# ---- layout ----
+# One Magic run draws every leaf; the generator cells it saves under
+# build/layout/gen are shared, so the leaves are never drawn in parallel.
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/core.tcl
+	test -n "$(PDK_ROOT)"
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/core.tcl </dev/null >layout.log 2>&1 || { cat layout.log; exit 1; }
+	grep -E '^layout:|^[a-z0-9_]+ +(group|[a-z0-9_]+ +[0-9.]+) ' build/layout/layout.log
+	for gds in $(LAYOUT_GDS); do test -s $$gds || exit 1; done
+
+plot: doc/tap_layout.png
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py
 
 # ---- tests ----
 test: build
@@ -35,8 +57,9 @@ channel: build
 
 # Trim targets: written to trim/constants.tcl, which is committed
 characterise: build
-	signoff sim $(CONFIG) characterise --corner tt
-	tclsh trim/write_constants.tcl build/signoff/tobttd.sim.characterise/spec/characterise/tt/command.log trim/constants.tcl
+	signoff sim $(CONFIG) characterise --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/characterise
+	tclsh trim/write_constants.tcl trim/constants.tcl \
+	    $(foreach corner,tt ss_cold ss_hot ff_cold,build/characterise/spec/characterise/$(corner)/command.log)
 
 # ---- sign-off ----
 signoff: build

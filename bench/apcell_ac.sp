@@ -30,7 +30,6 @@ Ibt     vdd   t_ib  50u
 Ita     vdd   a_tib 50u
 Itd     vdd   d_tib 50u
 Itb     vdd   b_tib 50u
-Itt     vdd   t_tib 50u
 
 * ---------------------------------------------------------------------------
 * Controls: neighbours bypassed at code 16, cell under test set below
@@ -61,7 +60,7 @@ Xb      b_lin b_dout b_g b_s1 b_s2 0 0 0 0 0 0 hi b_ib b_sv b_sv vdd 0 apcell
 Xb24    b_s1  b_s2  coil lval={l24}
 Xb12    b_s2  0     coil lval={l12}
 Xlb     b_dout t_lin coil lval={llink}
-Xt      t_lin t_g   t_ib vdd 0 term
+Xt      t_lin t_g   sumx  hi    t_ib vdd 0 term
 
 * ---------------------------------------------------------------------------
 * Taps and the summing load
@@ -69,7 +68,6 @@ Xt      t_lin t_g   t_ib vdd 0 term
 XTa     a_g   sumx  0     a_tib vdd 0 tap
 XTd     d_g   sumx  0     d_tib vdd 0 tap
 XTb     b_g   sumx  0     b_tib vdd 0 tap
-XTt     t_g   sumx  hi    t_tib vdd 0 tap
 XRsum   vdd   sumx  0     sky130_fd_pr__res_high_po_5p73 l=1.5
 
 .control

@@ -2,11 +2,12 @@
 * ---------------------------------------------------------------------------
 * bias_loop.sp  bias core loop gain with the rref pad model
 * ---------------------------------------------------------------------------
-* Double injection (Middlebrook) at the core's probe point, where the loop
-* passes from the diode node n to the M2 gates: a voltage run through the
-* probe source, then a current run into n; both ratios give the true loop
-* gain T, loading included. The pin carries the pad model (2 pF, 1 nH) and
-* the external capacitance Cx across RREF: 2, 10 and 50 pF, one figure each.
+* Double injection (Middlebrook) where the loop leaves the block, from the
+* diode node (pin core) to the M2 gates (pin core_in): a voltage run through
+* the bench's probe source between the pins, then a current run into core.
+* Both ratios give the true loop gain T, loading included. The rref pin
+* carries the pad model (2 pF, 1 nH) and the external capacitance Cx across
+* RREF: 2, 10 and 50 pF, one figure each.
 * Prints loop_gain_db = the largest |T| over 1 kHz to 20 GHz, in dB.
 
 * ---------------------------------------------------------------------------
@@ -14,7 +15,7 @@
 * ---------------------------------------------------------------------------
 Vdd    vdd  0  {vdd}
 Xbias  rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term
-+      ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_t6 ib_sum vdd 0 bias
++      ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_t6 ib_sum core core_in vdd 0 bias
 
 * ---------------------------------------------------------------------------
 * Pin: pad, bond wire, board node with RREF and its shunt capacitance
@@ -45,9 +46,10 @@ Xl_t6   ib_t6   ib_t6   0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 p
 Xl_sum  ib_sum  ib_sum  0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---------------------------------------------------------------------------
-* Current injection into the probe's driving side (bench fixture)
+* Loop break: probe source between the pins, current into the driving side
 * ---------------------------------------------------------------------------
-Iinj   0  xbias.n  dc 0 ac 0
+Vprobe core   core_in  dc 0 ac 0
+Iinj   0      core     dc 0 ac 0
 
 .control
 set num_threads=1
@@ -62,16 +64,16 @@ end
 foreach cx 2p 10p 50p
   alter Cx $cx
   * voltage injection through the probe source
-  alter @v.xbias.vprobe[acmag] = 1
+  alter @vprobe[acmag] = 1
   alter @iinj[acmag] = 0
   ac dec 40 1k 20g
   set vplot = $curplot
-  let tv = -v(xbias.n)/v(xbias.n2)
-  * current injection into n
-  alter @v.xbias.vprobe[acmag] = 0
+  let tv = -v(core)/v(core_in)
+  * current injection into core
+  alter @vprobe[acmag] = 0
   alter @iinj[acmag] = 1
   ac dec 40 1k 20g
-  let iprobe = v.xbias.vprobe#branch
+  let iprobe = vprobe#branch
   let ti = -(iprobe - 1)/iprobe
   let tvv = {$vplot}.tv
   let loop = (tvv*ti - 1)/(tvv + ti + 2)

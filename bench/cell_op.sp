@@ -25,7 +25,7 @@ Vddc    vddc  0     {vdd}
 Vddt    vddt  0     {vdd}
 Rref    rref  0     4.42k
 Xbias   rref  nc_lna c_ib nc_c2 nc_c3 nc_c4 nc_c5 nc_c6 t_ib nc_t0 nc_t1 nc_t2 nc_t3
-+       nc_t4 nc_t5 nc_t6 nc_sum vdd 0 bias
++       nc_t4 nc_t5 nc_t6 nc_sum core core vdd 0 bias
 Vt0     t0    0     0
 Vt1     t1    0     0
 Vt2     t2    0     0
@@ -40,7 +40,8 @@ Xc      c_lin c_dout c_g c_s1 c_s2 0 vddc t0 t1 t2 t3 t4 c_ib c_sv c_sv vddc 0 a
 Xc24    c_s1  c_s2  coil lval={l24}
 Xc12    c_s2  0     coil lval={l12}
 Xlc     c_dout t_lin coil lval={llink}
-Xt      t_lin t_g   t_ib vddt 0 term
+Xt      t_lin t_g   sumt  vddt  t_ib vddt 0 term
+XRsumt  vddt  sumt  0     sky130_fd_pr__res_high_po_5p73 l=1.5
 Istep   c_dout 0    dc 0 pulse(0 20u 2u 1n 1n 1 2)
 
 .control

@@ -1,14 +1,16 @@
 # ---------------------------------------------------------------------------
 # characterise.tcl  the trim's design constants at nominal codes
 # ---------------------------------------------------------------------------
-# Prints r_k of every cell at 3.1 and 4.8 GHz at the nominal ratio words,
-# and |S21(setting 12, 4 GHz)| at gain code 2, the trim's gain target. Run
-# at tt only. At a fixed code the channel's gain is highest at tt and about
-# 10 dB lower at ss_cold, and the code spans about 13 dB, so the target sits
-# near the bottom of tt's range for every corner to reach it away from an
-# end code.
+# Prints r_k of every cell at 3.1 and 4.8 GHz at the nominal ratio words, and
+# |S21(setting 12, 4 GHz)| at gain code 14, one code below the top. Run at
+# every corner: the gain target is the lowest of the four, so that the worst
+# corner reaches it with a code to spare and every other corner with more.
 
 source [file join [file dirname [info script]] fixture.tcl]
+
+namespace eval ::characterise {
+    variable top_code 14
+}
 
 proc main {} {
     fixture::start "Vsrc    src    0 dc 0 ac 1"
@@ -24,7 +26,7 @@ proc main {} {
     fixture::figure ratio_low_db $low
     fixture::figure ratio_high_db $high
     fixture::figure tilt_db [expr {$high - $low}]
-    fixture::apply [dict create ratio [lrepeat 6 $trim::ratio_nominal] gain $trim::gain_target_code]
+    fixture::apply [dict create ratio [lrepeat 6 $trim::ratio_nominal] gain $characterise::top_code]
     set level [lindex [trim::amplitudes_db ::fixture::amplitudes 12 6 {4e9}] 0]
     fixture::figure gain_db $level
     fixture::stop

@@ -24,7 +24,6 @@ Ibn     vdd   n_ib  50u
 Ibt     vdd   t_ib  50u
 Itk     vdd   k_tib 50u
 Itn     vdd   n_tib 50u
-Itt     vdd   t_tib 50u
 Rterm   k_lin 0     50
 Iinj    0     k_dout dc 0 ac 1
 
@@ -40,14 +39,13 @@ Xn      n_lin n_dout n_g n_s1 n_s2 0 0 0 0 0 0 hi n_ib n_sv n_sv vdd 0 apcell
 Xn24    n_s1  n_s2  coil lval={l24}
 Xn12    n_s2  0     coil lval={l12}
 Xln     n_dout t_lin coil lval={llink}
-Xt      t_lin t_g   t_ib vdd 0 term
+Xt      t_lin t_g   sumx  hi    t_ib vdd 0 term
 
 * ---------------------------------------------------------------------------
 * Taps and the summing load
 * ---------------------------------------------------------------------------
 XTk     k_g   sumx  0     k_tib vdd 0 tap
 XTn     n_g   sumx  0     n_tib vdd 0 tap
-XTt     t_g   sumx  hi    t_tib vdd 0 tap
 XRsum   vdd   sumx  0     sky130_fd_pr__res_high_po_5p73 l=1.5
 
 .control

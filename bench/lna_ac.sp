@@ -31,7 +31,7 @@ Vin      rfp  rfin 0
 * ---- LNA and its coils -----------------------------------------------------------
 Xlin     rfin 0    coil lval={lin_l}
 Xlpk     lpk  vdd  coil lval={lpk_l}
-Xdut     rfin out  lpk  g0 g1 g2 g3 ib vdd 0 lna
+Xdut     rfin out  lpk  g0 g1 g2 g3 ib level level vdd 0 lna
 
 * ---- link, cell 1 and the terminator ------------------------------------------------
 * Cell 1 in its 0 ps state at the nominal trim word; the terminator loads
@@ -43,7 +43,8 @@ Xl24     s1   s2   coil lval=0.45n
 Xl12     s2   0    coil lval=0.22n
 Iib1     vddn ib1  50u
 Xlink2   dout l2   coil lval={link_l}
-Xterm    l2   gt2  ib2  vddn 0 term
+Xterm    l2   gt2  sumn vddn ib2  vddn 0 term
+XRsumn   vddn sumn 0    sky130_fd_pr__res_high_po_5p73 l=1.5
 Iib2     vddn ib2  50u
 
 .control

@@ -16,7 +16,7 @@
 * ---------------------------------------------------------------------------
 Vdd    vdd  0  pwl(0 0 {tramp} {vdd})
 Xbias  rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term
-+      ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_t6 ib_sum vdd 0 bias
++      ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_t6 ib_sum core core vdd 0 bias
 
 * ---------------------------------------------------------------------------
 * Pin: pad, bond wire, board node with RREF and its shunt capacitance

@@ -14,8 +14,8 @@
 * ---------------------------------------------------------------------------
 * Mfeed1 overfeeds the diode by 45 %; Pservo, driven by the dout servo, takes
 * the surplus back, so Pleg1 supplies what the NMOS side draws.
-XMbias      ib       ib       vss      vss      sky130_fd_pr__nfet_01v8        w=32     l=1    nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9  $ 64 units of 50 uA
-XMfeed1     vp1      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=13.92  l=1    nf=1  ad=4.037  as=4.037  pd=28.42 ps=28.42 $ 1.45 x the Pleg1 diode share
+XMbias      ib       ib       vss      vss      sky130_fd_pr__nfet_01v8        w=128    l=4    nf=32 ad=18.56  as=19.72  pd=137.3 ps=145.9 $ 64 units of 50 uA
+XMfeed1     vp1      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=55.68  l=4    nf=14 ad=8.074  as=9.227  pd=59.74 ps=68.27 $ 1.45 x the Pleg1 diode share
 XPservo     vp1      servo_in vdd      vdd      sky130_fd_pr__pfet_01v8        w=6      l=1    nf=1  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ servo takes diode current
 XPdiode1    vp1      vp1      vdd      vdd      sky130_fd_pr__pfet_01v8        w=0.7212 l=0.35 nf=1  ad=0.2091 as=0.2091 pd=2.022 ps=2.022 $ Pleg1 mirror diode, 1/208
 XCvp1       vp1      vdd                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ Pleg1 gate, AC ground
@@ -25,25 +25,18 @@ XCvp1       vp1      vdd                        sky130_fd_pr__cap_mim_m3_1     w
 * ---------------------------------------------------------------------------
 * The PMOS feeds of both replica stacks run at low overdrive (l = 1): their
 * gates sit within 0.15 V of vdd at ss_hot.
-XMfeedcas   casfeed  ib       vss      vss      sky130_fd_pr__nfet_01v8        w=3.024  l=1    nf=1  ad=0.877  as=0.877  pd=6.628 ps=6.628 $ replica feed, 1.26 x
-XPsteer     casfeed  dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=0.42   l=2.6  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ I1 down as the code takes I2 up
-XPcasdiode  casfeed  casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=2.5    l=1    nf=1  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ low-overdrive diode
-XPcasa      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20     l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current, unit 1 of 4
-XPcasb      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20     l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current, unit 2 of 4
-XPcasc      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20     l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current, unit 3 of 4
-XPcasd      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20     l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current, unit 4 of 4
-XRshifta    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                     $ M1 Vds about 0.3 V, unit 1 of 4
-XRshiftb    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                     $ M1 Vds about 0.3 V, unit 2 of 4
-XRshiftc    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                     $ M1 Vds about 0.3 V, unit 3 of 4
-XRshiftd    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                     $ M1 Vds about 0.3 V, unit 4 of 4
-XMcasrepa   vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger, unit 1 of 4
-XMcasrepb   vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger, unit 2 of 4
-XMcasrepc   vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger, unit 3 of 4
-XMcasrepd   vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger, unit 4 of 4
-XM1repa     xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger, unit 1 of 4
-XM1repb     xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger, unit 2 of 4
-XM1repc     xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger, unit 3 of 4
-XM1repd     xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger, unit 4 of 4
+XMfeedcas   casfeed  ib       vss      vss      sky130_fd_pr__nfet_01v8        w=64     l=4    nf=16 ad=9.28   as=10.44  pd=68.64 ps=77.22 $ half the ib diode, its finger width
+XPcasdiode  casfeed  casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=25     l=4    nf=5  ad=4.35   as=4.35   pd=31.74 ps=31.74 $ low-overdrive diode, a quarter of a feed unit
+XPcasa      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=100    l=4    nf=20 ad=14.5   as=15.95  pd=105.8 ps=116.4 $ a quarter of the replica's current, unit 1 of 4
+XPcasb      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=100    l=4    nf=20 ad=14.5   as=15.95  pd=105.8 ps=116.4 $ a quarter of the replica's current, unit 2 of 4
+XPcasc      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=100    l=4    nf=20 ad=14.5   as=15.95  pd=105.8 ps=116.4 $ a quarter of the replica's current, unit 3 of 4
+XPcasd      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=100    l=4    nf=20 ad=14.5   as=15.95  pd=105.8 ps=116.4 $ a quarter of the replica's current, unit 4 of 4
+XRshifta    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=1.55                                                      $ M1 Vds about 0.3 V, unit 1 of 4
+XRshiftb    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=1.55                                                      $ M1 Vds about 0.3 V, unit 2 of 4
+XRshiftc    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=1.55                                                      $ M1 Vds about 0.3 V, unit 3 of 4
+XRshiftd    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=1.55                                                      $ M1 Vds about 0.3 V, unit 4 of 4
+XMcasrep    vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=10     l=0.15 nf=4  ad=1.45   as=2.175  pd=11.16 ps=16.74 $ the cascode's current density, so M1rep sees M1's Vds
+XM1rep      xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=20     l=0.15 nf=8  ad=2.9    as=3.625  pd=22.32 ps=27.9  $ eight M1 fingers: the kit's corner shift of Vth follows total width
 XCvcas      vcas     vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ cascode gate, AC ground
 XCvg1       vg1      vss                        sky130_fd_pr__cap_mim_m3_1     w=15.81 l=15.81                                             $ replica gate bypass
 XRgate      vg1      gtap     vss               sky130_fd_pr__res_high_po_0p35 l=19.13                                                     $ gate DC feed, far above 1/wCg
@@ -55,20 +48,20 @@ XRgate      vg1      gtap     vss               sky130_fd_pr__res_high_po_0p35 l
 * from 1.12 to 0.90 of nominal, so the cell's current stays within 4 % and
 * the gm ratio moves about +60 % / -20 % at the end codes (at least 15 %
 * at every corner). Code 16 is the all-pass point at tt.
-XMdacfix    dsum     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=7.5    l=1    nf=1  ad=2.175  as=2.175  pd=15.58 ps=15.58 $ 15 units
-XMdac0      db0      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=0.5    l=1    nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 1 unit
+XMdacfix    dsum     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=30     l=4    nf=8  ad=4.35   as=5.438  pd=32.32 ps=40.4  $ 15 units
+XMdac0      db0      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=2      l=4    nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 1 unit
 XSdac0      dsum     t0       db0      vss      sky130_fd_pr__nfet_01v8        w=0.42   l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ bit 0 switch
-XMdac1      db1      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=1      l=1    nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 2 units
+XMdac1      db1      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=4      l=4    nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 2 units
 XSdac1      dsum     t1       db1      vss      sky130_fd_pr__nfet_01v8        w=0.5    l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ bit 1 switch
-XMdac2      db2      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=2      l=1    nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 4 units
+XMdac2      db2      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=8      l=4    nf=2  ad=1.16   as=2.32   pd=8.58  ps=17.16 $ 4 units
 XSdac2      dsum     t2       db2      vss      sky130_fd_pr__nfet_01v8        w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ bit 2 switch
-XMdac3      db3      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=4      l=1    nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 8 units
+XMdac3      db3      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=16     l=4    nf=4  ad=2.32   as=3.48   pd=17.16 ps=25.74 $ 8 units
 XSdac3      dsum     t3       db3      vss      sky130_fd_pr__nfet_01v8        w=2      l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ bit 3 switch
-XMdac4      db4      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=8      l=1    nf=1  ad=2.32   as=2.32   pd=16.58 ps=16.58 $ 16 units
+XMdac4      db4      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=32     l=4    nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9  $ 16 units
 XSdac4      dsum     t4       db4      vss      sky130_fd_pr__nfet_01v8        w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ bit 4 switch
 XPdac       dsum     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.852  l=0.35 nf=1  ad=0.5371 as=0.5371 pd=4.284 ps=4.284 $ DAC sum diode
 XCdsum      dsum     vdd                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ Pleg2 gate, AC ground
-XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.3    l=0.35 nf=1  ad=0.377  as=0.377  pd=3.18  ps=3.18  $ I2 / 40
+XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.591  l=0.35 nf=1  ad=0.461  as=0.461  pd=3.762 ps=3.762 $ I2 / 40, I2 at M1's current density
 XM3rep      vn3      vn3      x3rep    vss      sky130_fd_pr__nfet_01v8        w=1      l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40
 XR3rep      x3rep    vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                     $ R3 x 40
 XCvn3       vn3      vss                        sky130_fd_pr__cap_mim_m3_1     w=31.62 l=31.62                                             $ sink gate, AC ground
@@ -80,15 +73,15 @@ XCvn3       vn3      vss                        sky130_fd_pr__cap_mim_m3_1     w
 * the code: node i then moves from 0.45 to 0.50 V (tt), enough for M3 at
 * code 31 while the cascode gate stays about 0.2 V below vdd. At ss_hot
 * and code 31 Pgate2 sits at the edge of saturation.
-XMfeedfixed gatefeed ib       vss      vss      sky130_fd_pr__nfet_01v8        w=13.71  l=1    nf=1  ad=3.976  as=3.976  pd=28    ps=28    $ fixed three quarters
+XMfeedfixed gatefeed ib       vss      vss      sky130_fd_pr__nfet_01v8        w=54.84  l=4    nf=14 ad=7.952  as=9.088  pd=58.9  ps=67.31 $ fixed three quarters
 XMfeedcode  gatefeed vn3      codefeed vss      sky130_fd_pr__nfet_01v8        w=0.42   l=0.25 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ quarter that follows the code
 XRfeedcode  codefeed vss      vss               sky130_fd_pr__res_high_po_0p35 l=6.69                                                      $ scaled degeneration
 XPgatediode gatefeed gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=100.8  l=1    nf=1  ad=29.23  as=29.23  pd=202.2 ps=202.2 $ low-overdrive diode
-XPgate2     vcas2    gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=50     l=1    nf=1  ad=14.5   as=14.5   pd=100.6 ps=100.6 $ half an M2 finger of current
-XRshift2    vcas2    vg2      vss               sky130_fd_pr__res_high_po_0p35 l=8.965                                                     $ M2 Vds about 0.22 V
+XPgate2     vcas2    gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=155    l=1    nf=4  ad=22.48  as=33.71  pd=160.2 ps=240.3 $ one M2 finger of current
+XRshift2    vcas2    vg2      vss               sky130_fd_pr__res_high_po_0p35 l=2.2                                                       $ M2 Vds about 0.22 V
 XCvcas2     vcas2    vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ M2 cascode gate, AC ground
-XM2rep      vg2      vg2      xi       vss      sky130_fd_pr__nfet_01v8        w=1.25   l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M2 finger
-XRinput     xi       vss      vss               sky130_fd_pr__res_high_po_0p35 l=30.96                                                     $ node i near 0.48 V
+XM2rep      vg2      vg2      xi       vss      sky130_fd_pr__nfet_01v8        w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ one M2 finger, same bin
+XRinput     xi       vss      vss               sky130_fd_pr__res_high_po_0p35 l=8.98                                                      $ node i near 0.48 V
 XCvg2       vg2      vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ M2 gate, AC ground
 
 * ---------------------------------------------------------------------------
@@ -98,7 +91,7 @@ XCvg2       vg2      vss                        sky130_fd_pr__cap_mim_m3_1     w
 * with the bottom plate on node i.
 XCcouple    lin      i                          sky130_fd_pr__cap_mim_m3_2     w=50 l=50                                                   $ link coupling, top plate on lin
 CWcc        i        vss                        25f                                                                                        $ Cc bottom plate estimate
-XM2         d2       vg2      i        vss      sky130_fd_pr__nfet_01v8        w=60     l=0.15 nf=24 ad=8.7    as=9.425  pd=66.96 ps=72.54 $ gm2 + gmb2 = 11 mS at 0.8 mA
+XM2         d2       vg2      i        vss      sky130_fd_pr__nfet_01v8        w=47.5   l=0.15 nf=19 ad=7.25   as=7.25   pd=55.8  ps=55.8  $ M1's current density, 19 of M1's 52 fingers
 XM2cas      dout     vcas2    d2       vss      sky130_fd_pr__nfet_01v8_lvt    w=30     l=0.15 nf=12 ad=4.35   as=5.075  pd=33.48 ps=39.06 $ lvt: room for M2 below
 XM3         i        vn3      n3       vss      sky130_fd_pr__nfet_01v8        w=40     l=0.25 nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9  $ sinks I2, l = 0.25 for output resistance
 XR3a        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise
@@ -151,7 +144,7 @@ XNb24       g24      d24b     vss      vss      sky130_fd_pr__nfet_01v8        w
 * No resistor on dout and no shunt MIM: its 135 fF are the legs' and the
 * cascodes' drains, and the servo below holds its level.
 XPleg1      dout     vp1      vdd      vdd      sky130_fd_pr__pfet_01v8        w=150    l=0.35 nf=52 ad=21.75  as=22.59  pd=165.1 ps=171.4 $ I1, Vdsat 0.42 V for a small drain
-XPleg2      dout     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=52     l=0.35 nf=18 ad=7.54   as=8.378  pd=57.22 ps=63.58 $ I2, follows the trim
+XPleg2      dout     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=63.65  l=0.35 nf=24 ad=9.23   as=10     pd=70.5  ps=76.3  $ I2, follows the trim
 CWdout      dout     vss                        10f                                                                                        $ wire load estimate
 
 * ---------------------------------------------------------------------------
@@ -165,7 +158,7 @@ XMref       mirror   ref      tail     vss      sky130_fd_pr__nfet_01v8_lvt    w
 XMsense     servo    sense    tail     vss      sky130_fd_pr__nfet_01v8_lvt    w=0.5    l=10   nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ sense side
 XPmirror    mirror   mirror   vdd      vdd      sky130_fd_pr__pfet_01v8        w=1      l=4    nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror load diode
 XPload      servo    mirror   vdd      vdd      sky130_fd_pr__pfet_01v8        w=1      l=4    nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror load
-XMtail      tail     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=0.5    l=1    nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one unit
+XMtail      tail     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=2      l=4    nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ one unit
 XCservo     servo    vdd                        sky130_fd_pr__cap_mim_m3_1     w=70.71 l=70.71                                             $ servo integrator
 XRreftop    vdd      ref      vss               sky130_fd_pr__res_high_po_0p35 l=73.41                                                     $ dout reference, 0.63 vdd
 XRrefbot    ref      vss      vss               sky130_fd_pr__res_high_po_0p35 l=125.7                                                     $ dout reference

@@ -25,11 +25,11 @@ Xdecode  code0 code1 code2 code3 tap0 tap1 tap2
 
 * ---- bias -------------------------------------------------------------------
 Xbias    rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_t6 ib_sum
-+ vdd vss bias
++ core core vdd vss bias
 
 * ---- LNA --------------------------------------------------------------------
 Xlin     rfin  vss  coil lval={l_in}
-Xlna     rfin  n0   lpk  g0 g1 g2 g3 ib_lna vdd vss lna
+Xlna     rfin  n0   lpk  g0 g1 g2 g3 ib_lna level level vdd vss lna
 Xlpeak   lpk   vdd  coil lval={l_peak}
 
 * ---- all-pass chain -----------------------------------------------------------
@@ -58,7 +58,7 @@ Xcell6   l6    d6   gt6  s6a s6b d12_5 d24_5 r6_0 r6_1 r6_2 r6_3 r6_4 ib_c6 sv6 
 Xsec6a   s6a   s6b  coil lval={l_24}
 Xsec6b   s6b   vss  coil lval={l_12}
 Xlink7   d6    l7   coil lval={l_link}
-Xterm    l7    gt7  ib_term vdd vss term
+Xterm    l7    gt7  sum sel6 ib_term vdd vss term
 
 * ---- taps and output ------------------------------------------------------------
 Xtap0    gt1   sum  sel0 ib_t0 vdd vss tap
@@ -67,7 +67,6 @@ Xtap2    gt3   sum  sel2 ib_t2 vdd vss tap
 Xtap3    gt4   sum  sel3 ib_t3 vdd vss tap
 Xtap4    gt5   sum  sel4 ib_t4 vdd vss tap
 Xtap5    gt6   sum  sel5 ib_t5 vdd vss tap
-Xtap6    gt7   sum  sel6 ib_t6 vdd vss tap
 Xsum     sum   rfout ib_sum vdd vddbuf vss sumbuf
 
 * ---- wire loads (estimates until the core is drawn) ----------------------------
@@ -77,7 +76,6 @@ Cw_gt3  gt3  vss 8f     $ gate node to its tap
 Cw_gt4  gt4  vss 8f     $ gate node to its tap
 Cw_gt5  gt5  vss 8f     $ gate node to its tap
 Cw_gt6  gt6  vss 8f     $ gate node to its tap
-Cw_gt7  gt7  vss 8f     $ gate node to its tap
 Cw_sum   sum   vss 20f    $ summing bus along seven taps
 Cw_s1   s1a   vss 5f     $ source to the coil pad
 Cw_s2   s2a   vss 5f     $ source to the coil pad

@@ -34,7 +34,7 @@
 * noise weigh more there; those codes serve the fast corners, where the
 * gain is high.
 
-.subckt lna rfin out lpk g0 g1 g2 g3 ib vdd vss
+.subckt lna rfin out lpk g0 g1 g2 g3 ib level level_in vdd vss
 
 * ---- bias reference -------------------------------------------------------
 * Copies of one long unit: short mirrors moved the DAC by 2:1 over corners.
@@ -88,7 +88,7 @@ Xmcp1    out  pass1 dm2 vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1  m=4  ad
 Xmcd1    vdd  dump1 dm2 vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1  m=4  ad=0.87  as=0.87  pd=6.58 ps=6.58   $ their dump twins
 Xmcp2    out  pass2 dm2 vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1  m=8  ad=0.87  as=0.87  pd=6.58 ps=6.58   $ 4 units, pass at g2
 Xmcd2    vdd  dump2 dm2 vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1  m=8  ad=0.87  as=0.87  pd=6.58 ps=6.58   $ their dump twins
-Xmpl     out  pgl  vdd  vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.18 nf=1  m=23 ad=1.45  as=1.45  pd=10.6 ps=10.6   $ load leg, wide for drain room
+Xmpl     out  level_in vdd vdd sky130_fd_pr__pfet_01v8 w=5  l=0.18 nf=1  m=23 ad=1.45  as=1.45  pd=10.6 ps=10.6   $ load leg, wide for drain room
 Xcd      out  vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                    $ link Cd trim, 18 fF
 Cwout    out  vss  10f                                                                                   $ wire load
 
@@ -97,9 +97,11 @@ Cwout    out  vss  10f                                                          
 * passed current exactly at every code and out sits at vdd - Vsg(Mpl) +
 * Ils Rf; at 4 GHz Cgl holds the gate and Mpl is a current source. A replica
 * leg would leave out at the mercy of a one-finger replica's mismatch.
-Xrf      out  pgl  vss  sky130_fd_pr__res_high_po_0p35 l=60                                             $ Rf 61 k
-Xcgl     pgl  vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                  $ 1.8 pF gate hold
-Xmls     pgl  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1  m=2  ad=0.29  as=0.29  pd=2.58 ps=2.58   $ Ils 7 uA, lifts out 0.43 V
+* The loop leaves the block between Rf (level) and Mpl's gate (level_in) for
+* its loop-gain bench. Every instance joins the two pins by a wire.
+Xrf      out  level vss sky130_fd_pr__res_high_po_0p35 l=60                                              $ Rf 61 k
+Xcgl     level_in vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                $ 1.8 pF gate hold
+Xmls     level_in ib vss vss sky130_fd_pr__nfet_01v8 w=1  l=1    nf=1  m=2  ad=0.29  as=0.29  pd=2.58 ps=2.58   $ Ils 7 uA, lifts out 0.43 V
 
 * ---- replicas of the transconductors ---------------------------------------
 * Each replica is one finger of its transconductor under one cascode finger,

@@ -22,10 +22,8 @@ Xrb      bs    tg    vss  sky130_fd_pr__res_high_po_0p35 l=20                   
 * Coupled through Ct so that Mt's current follows its own mirror, not the
 * gate node's DC. Ct's bottom plate faces tg.
 Xct      in    tg    sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8                                                $ 200 fF, 5 x tg's own load
-Cwtg     tg    vss   4f                                                                                    $ wire load and bottom plate
 Xmt      dt    tg    vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=14 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.6 mA, 14 reference fingers
 Xmtc     sum   cg    dt   vss  sky130_fd_pr__nfet_01v8 w=12  l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2      $ cascode and switch, one shared drain
-Cwin     in    vss   2f                                                                                    $ wire load
 
 * ---- cascode gate, switched with the tap -------------------------------------------
 Xmbn     pb1   ib    vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 50 uA copy

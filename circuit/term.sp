@@ -1,82 +1,98 @@
 * ---------------------------------------------------------------------------
-* term.sp  chain terminator, a cell input without CS half
+* term.sp  chain terminator with the delay tap's transconductor
 * ---------------------------------------------------------------------------
 
-.subckt term lin gtap ib vdd vss
+.subckt term lin gtap sum sel ib vdd vss
 
 * The same input node as a cell's (Cc, M2 and its cascode, M3, Cg, replica
-* bias at code 16), so that cell 6 sees the link every cell sees. M2's
-* drain goes to vdd through 100 ohm; a gate dummy behind Cg stands for M1.
+* bias at code 16), so that cell 6 sees the link every cell sees. The M1
+* position is tap 6 itself: an M1-sized transconductor on the cells' M1
+* bias, cascoded and switched into sum. M2's drain goes to vdd.
 
 * ---------------------------------------------------------------------------
 * Bias input
 * ---------------------------------------------------------------------------
-XMbias      ib       ib       vss      vss      sky130_fd_pr__nfet_01v8        w=32    l=1    nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9  $ 64 units of 50 uA
+XMbias      ib       ib       vss      vss      sky130_fd_pr__nfet_01v8        w=128    l=4    nf=32 ad=18.56  as=19.72  pd=137.3 ps=145.9 $ 64 units of 50 uA
 
 * ---------------------------------------------------------------------------
 * M1 gate and cascode replica
 * ---------------------------------------------------------------------------
-XMfeedcas   casfeed  ib       vss      vss      sky130_fd_pr__nfet_01v8        w=3.024 l=1    nf=1  ad=0.877  as=0.877  pd=6.628 ps=6.628 $ replica feed, 1.26 x
-XPcasdiode  casfeed  casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=2.5   l=1    nf=1  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ low-overdrive diode
-XPcas       vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8        w=20    l=1    nf=1  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half an M1 finger of current
-XRshift     vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=10.76                                                    $ M1 Vds about 0.3 V
-XMcasrep    vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=1.25  l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half a cascode finger
-XM1rep      xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=1.25  l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M1 finger
-XCvcas      vcas     vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                            $ cascode gate, AC ground
-XCvg1       vg1      vss                        sky130_fd_pr__cap_mim_m3_1     w=15.81 l=15.81                                            $ replica gate bypass
-XRgate      vg1      gtap     vss               sky130_fd_pr__res_high_po_0p35 l=19.13                                                    $ gate DC feed, far above 1/wCg
+XMfeedcas   casfeed  ib       vss      vss      sky130_fd_pr__nfet_01v8        w=64     l=4    nf=16 ad=9.28   as=10.44  pd=68.64 ps=77.22 $ half the ib diode, its finger width
+XPcasdiode  casfeed  casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=25     l=4    nf=5  ad=4.35   as=4.35   pd=31.74 ps=31.74 $ low-overdrive diode, a quarter of a feed unit
+XPcasa      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=100    l=4    nf=20 ad=14.5   as=15.95  pd=105.8 ps=116.4 $ a quarter of the replica's current, unit 1 of 4
+XPcasb      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=100    l=4    nf=20 ad=14.5   as=15.95  pd=105.8 ps=116.4 $ a quarter of the replica's current, unit 2 of 4
+XPcasc      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=100    l=4    nf=20 ad=14.5   as=15.95  pd=105.8 ps=116.4 $ a quarter of the replica's current, unit 3 of 4
+XPcasd      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=100    l=4    nf=20 ad=14.5   as=15.95  pd=105.8 ps=116.4 $ a quarter of the replica's current, unit 4 of 4
+XRshifta    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=1.55                                                      $ M1 Vds about 0.3 V, unit 1 of 4
+XRshiftb    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=1.55                                                      $ M1 Vds about 0.3 V, unit 2 of 4
+XRshiftc    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=1.55                                                      $ M1 Vds about 0.3 V, unit 3 of 4
+XRshiftd    vcas     vg1      vss               sky130_fd_pr__res_high_po_0p35 l=1.55                                                      $ M1 Vds about 0.3 V, unit 4 of 4
+XMcasrep    vg1      vcas     xrep     vss      sky130_fd_pr__nfet_01v8_lvt    w=10     l=0.15 nf=4  ad=1.45   as=2.175  pd=11.16 ps=16.74 $ the cascode's current density, so M1rep sees M1's Vds
+XM1rep      xrep     vg1      vss      vss      sky130_fd_pr__nfet_01v8        w=20     l=0.15 nf=8  ad=2.9    as=3.625  pd=22.32 ps=27.9  $ eight M1 fingers: the kit's corner shift of Vth follows total width
+XCvcas      vcas     vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ cascode gate, AC ground
+XCvg1       vg1      vss                        sky130_fd_pr__cap_mim_m3_1     w=15.81 l=15.81                                             $ replica gate bypass
+XRgate      vg1      gtap     vss               sky130_fd_pr__res_high_po_0p35 l=19.13                                                     $ gate DC feed, far above 1/wCg
 
 * ---------------------------------------------------------------------------
 * DAC fixed at code 16
 * ---------------------------------------------------------------------------
-XMdacfix    dsum     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=7.5   l=1    nf=1  ad=2.175  as=2.175  pd=15.58 ps=15.58 $ 15 units
-XMdacmid    dsum     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58  ps=17.16 $ code 16
-XPdac       dsum     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.852 l=0.35 nf=1  ad=0.5371 as=0.5371 pd=4.284 ps=4.284 $ DAC sum diode
-XCdsum      dsum     vdd                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                            $ Pleg2 gate, AC ground
-XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.3   l=0.35 nf=1  ad=0.377  as=0.377  pd=3.18  ps=3.18  $ I2 / 40
-XM3rep      vn3      vn3      x3rep    vss      sky130_fd_pr__nfet_01v8        w=1     l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40
-XR3rep      x3rep    vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                    $ R3 x 40
-XCvn3       vn3      vss                        sky130_fd_pr__cap_mim_m3_1     w=31.62 l=31.62                                            $ sink gate, AC ground
+XMdacfix    dsum     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=30     l=4    nf=8  ad=4.35   as=5.438  pd=32.32 ps=40.4  $ 15 units
+XMdacmid    dsum     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=32     l=4    nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9  $ code 16
+XPdac       dsum     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.852  l=0.35 nf=1  ad=0.5371 as=0.5371 pd=4.284 ps=4.284 $ DAC sum diode
+XCdsum      dsum     vdd                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ Pleg2 gate, AC ground
+XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.591  l=0.35 nf=1  ad=0.461  as=0.461  pd=3.762 ps=3.762 $ I2 / 40, I2 at M1's current density
+XM3rep      vn3      vn3      x3rep    vss      sky130_fd_pr__nfet_01v8        w=1      l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40
+XR3rep      x3rep    vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                     $ R3 x 40
+XCvn3       vn3      vss                        sky130_fd_pr__cap_mim_m3_1     w=31.62 l=31.62                                             $ sink gate, AC ground
 
 * ---------------------------------------------------------------------------
 * M2 gate and cascode bias
 * ---------------------------------------------------------------------------
-XMfeedfixed gatefeed ib       vss      vss      sky130_fd_pr__nfet_01v8        w=13.71 l=1    nf=1  ad=3.976  as=3.976  pd=28    ps=28    $ fixed three quarters
-XMfeedcode  gatefeed vn3      codefeed vss      sky130_fd_pr__nfet_01v8        w=0.42  l=0.25 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ quarter that follows the code
-XRfeedcode  codefeed vss      vss               sky130_fd_pr__res_high_po_0p35 l=6.69                                                     $ scaled degeneration
-XPgatediode gatefeed gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=100.8 l=1    nf=1  ad=29.23  as=29.23  pd=202.2 ps=202.2 $ low-overdrive diode
-XPgate2     vcas2    gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=50    l=1    nf=1  ad=14.5   as=14.5   pd=100.6 ps=100.6 $ half an M2 finger of current
-XRshift2    vcas2    vg2      vss               sky130_fd_pr__res_high_po_0p35 l=8.965                                                    $ M2 Vds about 0.22 V
-XCvcas2     vcas2    vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                            $ M2 cascode gate, AC ground
-XM2rep      vg2      vg2      xi       vss      sky130_fd_pr__nfet_01v8        w=1.25  l=0.15 nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ half an M2 finger
-XRinput     xi       vss      vss               sky130_fd_pr__res_high_po_0p35 l=30.96                                                    $ node i near 0.48 V
-XCvg2       vg2      vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                            $ M2 gate, AC ground
+XMfeedfixed gatefeed ib       vss      vss      sky130_fd_pr__nfet_01v8        w=54.84  l=4    nf=14 ad=7.952  as=9.088  pd=58.9  ps=67.31 $ fixed three quarters
+XMfeedcode  gatefeed vn3      codefeed vss      sky130_fd_pr__nfet_01v8        w=0.42   l=0.25 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ quarter that follows the code
+XRfeedcode  codefeed vss      vss               sky130_fd_pr__res_high_po_0p35 l=6.69                                                      $ scaled degeneration
+XPgatediode gatefeed gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=100.8  l=1    nf=1  ad=29.23  as=29.23  pd=202.2 ps=202.2 $ low-overdrive diode
+XPgate2     vcas2    gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=155    l=1    nf=4  ad=22.48  as=33.71  pd=160.2 ps=240.3 $ one M2 finger of current
+XRshift2    vcas2    vg2      vss               sky130_fd_pr__res_high_po_0p35 l=2.2                                                       $ M2 Vds about 0.22 V
+XCvcas2     vcas2    vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ M2 cascode gate, AC ground
+XM2rep      vg2      vg2      xi       vss      sky130_fd_pr__nfet_01v8        w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ one M2 finger, same bin
+XRinput     xi       vss      vss               sky130_fd_pr__res_high_po_0p35 l=8.98                                                      $ node i near 0.48 V
+XCvg2       vg2      vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ M2 gate, AC ground
 
 * ---------------------------------------------------------------------------
 * Common-gate input
 * ---------------------------------------------------------------------------
-XCcouple    lin      i                          sky130_fd_pr__cap_mim_m3_2     w=50 l=50                                                  $ link coupling, top plate on lin
-CWcc        i        vss                        25f                                                                                       $ Cc bottom plate estimate
-XM2         d2       vg2      i        vss      sky130_fd_pr__nfet_01v8        w=60    l=0.15 nf=24 ad=8.7    as=9.425  pd=66.96 ps=72.54 $ gm2 + gmb2 = 11 mS at 0.8 mA
-XM2cas      dterm    vcas2    d2       vss      sky130_fd_pr__nfet_01v8_lvt    w=30    l=0.15 nf=12 ad=4.35   as=5.075  pd=33.48 ps=39.06 $ lvt: room for M2 below
-XM3         i        vn3      n3       vss      sky130_fd_pr__nfet_01v8        w=40    l=0.25 nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9  $ sinks I2, l = 0.25 for output resistance
-XR3a        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                    $ degeneration, M3 noise
-XR3b        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                    $ degeneration, M3 noise, strip 2
-XR3c        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                    $ degeneration, M3 noise, strip 3
-XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=38.73 l=38.73                                            $ k = Cg / (Cg + Cgg) = 0.93
-CWcg        i        vss                        15f                                                                                       $ Cg bottom plate estimate
-CWi         i        vss                        10f                                                                                       $ wire load estimate
-CWg         gtap     vss                        5f                                                                                        $ wire load estimate
-XRdraina    dterm    vdd      vss               sky130_fd_pr__res_high_po_5p73 l=2.244                                                    $ M2 drain to vdd
-XRdrainb    dterm    vdd      vss               sky130_fd_pr__res_high_po_5p73 l=2.244                                                    $ M2 drain to vdd, strip 2
+XCcouple    lin      i                          sky130_fd_pr__cap_mim_m3_2     w=50 l=50                                                   $ link coupling, top plate on lin
+CWcc        i        vss                        25f                                                                                        $ Cc bottom plate estimate
+XM2         d2       vg2      i        vss      sky130_fd_pr__nfet_01v8        w=47.5   l=0.15 nf=19 ad=7.25   as=7.25   pd=55.8  ps=55.8  $ M1's current density, 19 of M1's 52 fingers
+XM2cas      dterm    vcas2    d2       vss      sky130_fd_pr__nfet_01v8_lvt    w=30     l=0.15 nf=12 ad=4.35   as=5.075  pd=33.48 ps=39.06 $ lvt: room for M2 below
+XM3         i        vn3      n3       vss      sky130_fd_pr__nfet_01v8        w=40     l=0.25 nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9  $ sinks I2, l = 0.25 for output resistance
+XR3a        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise
+XR3b        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 2
+XR3c        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 3
+XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=38.73 l=38.73                                             $ k = Cg / (Cg + Cgg) = 0.93
+CWcg        i        vss                        15f                                                                                        $ Cg bottom plate estimate
+CWi         i        vss                        10f                                                                                        $ wire load estimate
+CWg         gtap     vss                        5f                                                                                         $ wire load estimate
+XRdraina    dterm    vdd      vss               sky130_fd_pr__res_high_po_5p73 l=2.244                                                     $ M2 drain to vdd
+XRdrainb    dterm    vdd      vss               sky130_fd_pr__res_high_po_5p73 l=2.244                                                     $ M2 drain to vdd, strip 2
 
 * ---------------------------------------------------------------------------
-* M1 gate dummy
+* Tap 6
 * ---------------------------------------------------------------------------
-* Drain and source at vss: the channel is inverted but carries no current.
-* Width and the li1 series resistor match a cell's input admittance within
-* 1.5 % at 3.1-4.8 GHz (2.5 % at ss_hot).
-Rdummy      gtap     dummy                      sky130_fd_pr__res_generic_l1   w=2 l=3.902                                                $ real part of M1's gate admittance
-XMdummy     vss      dummy    vss      vss      sky130_fd_pr__nfet_01v8        w=128   l=0.15 nf=52 ad=18.56  as=19.27  pd=143.1 ps=148.6 $ M1 gate as seen from the node
+* M1's size and gate bias, so node i of the last link sees an M1 gate and
+* the delay tap has an M1's gm (about 27 mS) at no extra node capacitance.
+* Deselected, its cascode gate is pulled to vss and Mt6 carries nothing.
+XMt6        dt6      gtap     vss      vss      sky130_fd_pr__nfet_01v8        w=130    l=0.15 nf=52 ad=18.85  as=19.57  pd=145.1 ps=150.7 $ M1's size, source grounded
+XMc6        sum      cg6      dt6      vss      sky130_fd_pr__nfet_01v8_lvt    w=60     l=0.15 nf=24 ad=8.7    as=9.425  pd=66.96 ps=72.54 $ M1's cascode, drain on sum
+CWdt6       dt6      vss                        5f                                                                                         $ wire load estimate
+XPsel1      selb     sel      vdd      vdd      sky130_fd_pr__pfet_01v8        w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ sel inverted
+XNsel1      selb     sel      vss      vss      sky130_fd_pr__nfet_01v8        w=0.5    l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XPsel2      selp     selb     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ sel restored
+XNsel2      selp     selb     vss      vss      sky130_fd_pr__nfet_01v8        w=0.5    l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XPpass6     cg6      selb     vcas     vdd      sky130_fd_pr__pfet_01v8        w=2      l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ cascode gate from vcas
+XNpass6     cg6      selp     vcas     vss      sky130_fd_pr__nfet_01v8        w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ cascode gate from vcas
+XNoff6      cg6      selb     vss      vss      sky130_fd_pr__nfet_01v8        w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ cascode off
+XCcg6       cg6      vss                        sky130_fd_pr__cap_mim_m3_1     w=25     l=25                                                $ cascode gate, AC ground
 
 .ends term

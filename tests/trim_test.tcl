@@ -2,10 +2,13 @@
 # trim_test.tcl  the production trim on synthetic channels
 # ---------------------------------------------------------------------------
 # The synthetic channel is a chain of first-order all-pass cells
-#   H = (gm2 - Y1) / gm2,  Y1 = gm1 / (1 + s Ls gm1 + s^2 Ls Cgs)
+#   H = (gm2 - Y1) / gm2,  Y1 = gm1 / (1 + gm1 Ra + s Ls gm1 + s^2 Ls Cgs)
 # with the ratio word scaling gm2 by 1 + 0.25 (code - 16) / 16, a node pole
 # at 6.4 GHz after every stage, a flat link loss and an LNA whose gain moves
-# 0.5 dB a code.
+# 0.5 dB a code. As in the cell, each switched state carries an arm
+# resistance Ra = w0^2 Ls Cgs / gm1 (w0 at 4 GHz, gm1 nominal), which makes
+# |H| exactly 1 at 4 GHz for gm1 = 2 gm2: the real part of the denominator
+# is then 1, and |1 - 2 / (1 + jb)| = 1 for any b.
 
 source [file join $root trim trim.tcl]
 
@@ -20,12 +23,14 @@ namespace eval ::synth {
     variable link 0.93
     variable lna_base_db 20.0
     variable codes {}
+    variable gm2_error {0 0 0 0 0 0}
     variable garble {}
     variable calls 0
 }
 
-proc ::synth::reset {gm1_list} {
+proc ::synth::reset {gm1_list {gm2_error_list {0 0 0 0 0 0}}} {
     variable gm1 $gm1_list
+    variable gm2_error $gm2_error_list
     variable codes [dict create ratio [lrepeat 6 16] gain 8]
     variable garble {}
     variable calls 0
@@ -35,9 +40,11 @@ proc ::synth::apply {state} {
     variable codes $state
 }
 
-proc ::synth::gm2 {code} {
+# A cell's gm2 error of e codes is a factor 1 / (1 + e / 64), so that
+# exactly code 16 + e restores nominal gm2.
+proc ::synth::gm2 {code {codes_off 0}} {
     variable gm2_nominal
-    return [expr {$gm2_nominal * (1 + 0.25 * ($code - 16) / 16.0)}]
+    return [expr {$gm2_nominal * (1 + 0.25 * ($code - 16) / 16.0) / (1 + $codes_off / 64.0)}]
 }
 
 # Complex product helpers on {re im}
@@ -55,10 +62,13 @@ proc ::synth::cell {k state f} {
     variable ls12
     variable codes
     set g1 [lindex $gm1 [expr {$k - 1}]]
-    set g2 [gm2 [lindex [dict get $codes ratio] [expr {$k - 1}]]]
+    variable gm2_error
+    set g2 [gm2 [lindex [dict get $codes ratio] [expr {$k - 1}]] [lindex $gm2_error [expr {$k - 1}]]]
     set ls [expr {$state == 24 ? $ls24 : ($state == 12 ? $ls12 : 0.0)}]
     set w [expr {2 * $pi * $f}]
-    set dr [expr {1 - $w * $w * $ls * $cgs}]
+    set w0 [expr {2 * $pi * 4e9}]
+    set arm [expr {$w0 * $w0 * $ls * $cgs / 24e-3}]
+    set dr [expr {1 + $g1 * $arm - $w * $w * $ls * $cgs}]
     set di [expr {$w * $ls * $g1}]
     set d2 [expr {$dr * $dr + $di * $di}]
     set yr [expr {$g1 * $dr / $d2}]
@@ -120,19 +130,47 @@ harness::case trim_nominal_lands_mid_range {
     harness::equal [dict get $result gain] 8 "gain code"
 }
 
-# gm1 8 % high needs gm2 8 % high: code 16 + 0.08 * 64 = 21.1; 8 % low: 10.9.
+# A cell whose gm2 is three codes low is restored exactly by code 19, one
+# three codes high by code 13; the two offsets cancel in the six cells' mean.
 harness::case trim_known_gains_both_orders {
-    ::synth::reset {25.92e-3 24e-3 24e-3 24e-3 22.08e-3 24e-3}
+    ::synth::reset [lrepeat 6 24e-3] {3 0 0 0 -3 0}
     set result [trim::run ::synth::measure ::synth::apply $constants]
     set codes [dict get $result ratio]
-    harness::equal [lindex $codes 0] 21 "high gm1 first"
-    harness::equal [lindex $codes 4] 11 "low gm1 fifth"
+    harness::equal [lindex $codes 0] 19 "low gm2 first"
+    harness::equal [lindex $codes 4] 13 "high gm2 fifth"
     harness::equal [lindex $codes 2] 16 "nominal third"
-    ::synth::reset {22.08e-3 24e-3 24e-3 24e-3 25.92e-3 24e-3}
+    ::synth::reset [lrepeat 6 24e-3] {-3 0 0 0 3 0}
     set result [trim::run ::synth::measure ::synth::apply $constants]
     set codes [dict get $result ratio]
-    harness::equal [lindex $codes 0] 11 "low gm1 first"
-    harness::equal [lindex $codes 4] 21 "high gm1 fifth"
+    harness::equal [lindex $codes 0] 13 "high gm2 first"
+    harness::equal [lindex $codes 4] 19 "low gm2 fifth"
+}
+
+# Offsets of five codes need 21 and 11: mismatch never needs that, so the
+# trim fails on the first such cell, in either order.
+harness::case trim_word_beyond_window_fails_both_orders {
+    ::synth::reset [lrepeat 6 24e-3] {5 0 0 0 -5 0}
+    harness::fails {trim::run ::synth::measure ::synth::apply $constants} "*cell 1 lands on 21*" "low gm2 first"
+    ::synth::reset [lrepeat 6 24e-3] {-5 0 0 0 5 0}
+    harness::fails {trim::run ::synth::measure ::synth::apply $constants} "*cell 1 lands on 11*" "high gm2 first"
+}
+
+# One cell two codes off among five good ones: the target, the six cells'
+# mean, moves by a sixth of its offset, a third of a code, so the odd cell
+# lands on 18 and the good ones stay on 16.
+harness::case trim_one_cell_off_among_five {
+    ::synth::reset [lrepeat 6 24e-3] {0 0 0 2 0 0}
+    set result [trim::run ::synth::measure ::synth::apply $constants]
+    harness::equal [dict get $result ratio] {16 16 16 18 16 16} "ratio words"
+}
+
+# Six cells sharing gm1 30 % high: each bypassed state is |1 - 2.6| = 4.1 dB
+# up while a 24 ps state gains less, so the mean r_k sits far below -0.25 dB
+# at both band edges. Per-cell codes cannot mend a common error, so the trim
+# must fail rather than trim to the corner's own mean.
+harness::case trim_common_ratio_error_beyond_bound_fails {
+    ::synth::reset [lrepeat 6 31.2e-3]
+    harness::fails {trim::run ::synth::measure ::synth::apply $constants} "*mean state ratio*" "common 30 % error"
 }
 
 # The node poles and the Cgs term are in every measurement; the ratio divides
@@ -161,7 +199,7 @@ harness::case trim_gain_code_moves_with_lna {
 
 harness::case trim_unequalisable_cell_fails {
     ::synth::reset {24e-3 24e-3 24e-3 33.6e-3 24e-3 24e-3}
-    harness::fails {trim::run ::synth::measure ::synth::apply $constants} "*cell 4*end code*" "gm1 40 % high"
+    harness::fails {trim::run ::synth::measure ::synth::apply $constants} "trim: ratio word of cell *" "gm1 40 % high"
 }
 
 harness::case trim_gain_out_of_range_fails {

@@ -11,11 +11,13 @@
 # leaves only cell k: the node poles, the stage gains and the other cells'
 # codes divide out. Its levels at 3.1 and 4.8 GHz are aimed at the mean of
 # the six cells' levels at the nominal ratio word, measured at the same
-# corner; the nearest code wins, with no acceptance window. A corner moves
-# M1's Cgs term, and so r_k, alike in all six cells: a target fixed at tt
-# would mistrim every cell at a slow corner by about 12 % of its ratio. The
-# common ratio is held by the constant-gm bias, the common gain by the gain
-# step. The tilt r_k(4.8) / r_k(3.1) is reported against t0.
+# corner; the nearest code wins. The step removes mismatch between cells
+# only. The common ratio of a corner is the design's to hold: no amplitude
+# in the band senses it well, and a level aimed at 0 dB would drag every
+# cell off the all-pass point. So the trim fails when the corner's mean r_k
+# lies beyond the share of the S21 spread limit that six cells may take
+# (1.5 dB / 6), since no per-cell code can mend that, and when a word ends
+# more than four codes from nominal, which mismatch alone never needs.
 # A ratio between two taps would hold the next node's 1/gm2 as well, which
 # carries one cell's error into its neighbours, so it is not used.
 # Gain step: the LNA gain code that puts |S21(setting 12, 4 GHz)| at the target.
@@ -29,7 +31,8 @@ namespace eval ::trim {
     variable gain_codes 16
     variable ratio_nominal 16
     variable gain_nominal 8
-    variable gain_target_code 2
+    variable ratio_window 4
+    variable mean_ratio_bound_db 0.25
     variable band {3.1e9 4.8e9}
     variable centre 4e9
     variable delay_tap 6
@@ -151,6 +154,8 @@ proc ::trim::run {measure apply constants} {
     variable gain_codes
     variable ratio_nominal
     variable gain_nominal
+    variable ratio_window
+    variable mean_ratio_bound_db
     variable state
 
     foreach key {ratio_db gain_db} {
@@ -172,10 +177,18 @@ proc ::trim::run {measure apply constants} {
         set targets [list [expr {[lindex $targets 0] + $low / $cells}] \
                          [expr {[lindex $targets 1] + $high / $cells}]]
     }
+    set mean [expr {([lindex $targets 0] + [lindex $targets 1]) / 2.0}]
+    if {abs($mean) > $mean_ratio_bound_db} {
+        error "trim: the six cells' mean state ratio is [format %.3f $mean] dB at nominal words, beyond\
+               +/-$mean_ratio_bound_db dB: a common ratio error that no per-cell code can mend"
+    }
     set errors {}
     for {set k 1} {$k <= $cells} {incr k} {
         lassign [search [list ::trim::evaluate_ratio $measure $apply $k $targets] \
                      $ratio_codes "ratio word of cell $k"] code residual
+        if {abs($code - $ratio_nominal) > $ratio_window} {
+            error "trim: ratio word of cell $k lands on $code, more than $ratio_window codes from $ratio_nominal"
+        }
         dict set state ratio [lreplace [dict get $state ratio] [expr {$k - 1}] [expr {$k - 1}] $code]
         lappend errors $residual
     }
