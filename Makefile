@@ -11,7 +11,7 @@ LAYOUT_CELLS  = tap
 LAYOUT_GDS    = $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGICRC       = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build logic layout plot test bench channel characterise signoff clean
+.PHONY: all build logic layout plot test bench channel characterise crossed signoff clean
 
 all: build
 
@@ -60,6 +60,12 @@ characterise: build
 	signoff sim $(CONFIG) characterise --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/characterise
 	tclsh trim/write_constants.tcl trim/constants.tcl \
 	    $(foreach corner,tt ss_cold ss_hot ff_cold,build/characterise/spec/characterise/$(corner)/command.log)
+
+# Crossed corners, outside CI: each block's shortest bench once
+CROSSED = ss_hot_rclow,ff_hot_low,ff_cold_rchigh,sf_typ,fs_typ
+crossed: build
+	signoff sim bench/crossed.toml apcell_ac link_ac cell_op servo_loop lna_ac lna_op lna_loop sum_op startup bias_loop \
+	    --corner $(CROSSED) -j 8 --out build/crossed
 
 # ---- sign-off ----
 signoff: build

@@ -9,7 +9,7 @@
 * phase step over +/-10 MHz. Every ib pin takes an ideal 50 uA, so the
 * cell is seen at its nominal bias at every corner; cell_op runs the bias
 * block itself. The taps are the real ones: off on the cells, on on the
-* terminator (delay mode). The effective ratio is k gm1 / (gm2 + gmb2)
+* terminator (delay mode). M2's body is on its source. The effective ratio is k gm1 / gm2
 * with the degeneration, from the devices' small-signal currents at 4 GHz,
 * at codes 0, 16 and 31.
 
@@ -81,7 +81,7 @@ let gds1 = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gds]
 let gm2  = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gm]
 let gmb2 = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gmbs]
 let gds2 = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gds]
-let ratio_dev = gm1/(gm2 + gmb2)
+let ratio_dev = gm1/gm2
 let gm1ms = gm1*1000
 let gm2ms = gm2*1000
 let gmb2ms = gmb2*1000
@@ -89,6 +89,17 @@ echo "gm1_ms = $&gm1ms"
 echo "gm2_ms = $&gm2ms"
 echo "gmb2_ms = $&gmb2ms"
 echo "ratio_device = $&ratio_dev"
+
+* node i tally: M1's gate through Cg (k Cgg), M2's source, M3's drain,
+* and the fixed estimates beside them in the cell (Cc and Cg bottom plates,
+* wire, M2's isolated p-well)
+let cgg1 = @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgg]
+let cm2  = -(@m.xd.xm2.msky130_fd_pr__nfet_01v8[csg] + @m.xd.xm2.msky130_fd_pr__nfet_01v8[csd])*1e15
+let cm3  = (@m.xd.xm3.msky130_fd_pr__nfet_01v8[cdd] + @m.xd.xm3.msky130_fd_pr__nfet_01v8[capbd])*1e15
+echo "node_m2_ff = $&cm2"
+echo "node_m3_ff = $&cm3"
+echo "node_fixed_ff = 80"
+set cgg1 = $&cgg1
 set gm1 = $&gm1
 set gmb1 = $&gmb1
 set gds1 = $&gds1
@@ -132,7 +143,7 @@ foreach state 0 12 24
   set hm{$state} = "$&m91"
   if $state = 0
     let id1 = $gm1*(v(d_g) - v(d_s1)) - $gmb1*v(d_s1) + $gds1*(v(xd.cd) - v(d_s1))
-    let id2 = $gm2*(v(xd.i) - v(xd.vg2)) + $gmb2*v(xd.i) + $gds2*(v(xd.i) - v(xd.d2))
+    let id2 = $gm2*(v(xd.i) - v(xd.vg2)) + $gds2*(v(xd.i) - v(xd.d2))
     let ratio_eff = mag(id1[91]/id2[91])
     echo "ratio_effective = $&ratio_eff"
     let gr1 = v(d_g)[1]/v(xd.i)[1]
@@ -145,6 +156,8 @@ foreach state 0 12 24
     echo "vg_vi_mag_4p8 = $&grm171"
     echo "vg_vi_deg_3p1 = $&grp1"
     echo "vg_vi_deg_4p8 = $&grp171"
+    let cm1 = mag(gr171)*$cgg1*1e15
+    echo "node_m1_ff = $&cm1"
   end
 end
 let step12 = $gd12 - $gd0
@@ -197,7 +210,7 @@ foreach code 0 16 31
   set h0lo = "$&h0lo"
   set h0hi = "$&h0hi"
   let id1c = $gm1c*(v(d_g) - v(d_s1)) - $gmb1c*v(d_s1) + $gds1c*(v(xd.cd) - v(d_s1))
-  let id2c = $gm2c*(v(xd.i) - v(xd.vg2)) + $gmb2c*v(xd.i) + $gds2c*(v(xd.i) - v(xd.d2))
+  let id2c = $gm2c*(v(xd.i) - v(xd.vg2)) + $gds2c*(v(xd.i) - v(xd.d2))
   let rc = mag(id1c[91]/id2c[91])
   set rc{$code} = "$&rc"
   echo "ratio_effective_code{$code} = $&rc"
@@ -212,6 +225,8 @@ foreach code 0 16 31
   echo "tilt_db_code{$code} = $&tilt"
   if $code = 16
     echo "t0_db = $&tilt"
+    let rabs = max(abs(rlo), abs(rhi))
+    echo "r_abs_max_db = $&rabs"
   end
 end
 let up = ($rc0/$rc16 - 1)*100

@@ -44,6 +44,10 @@ proc main {} {
     # ---- noise, setting 12 ----
     fixture::select 12 6
     fixture::figure nf_db [fixture::noise_figure]
+    foreach block {lna cells output} {
+        fixture::figure noise_share_${block}_pct [dict get $fixture::noise_shares $block]
+    }
+    fixture::note [format "noise share of other blocks (bias, logic) %.2f %%" [dict get $fixture::noise_shares other]]
 
     # ---- power, setting 12: the channel is static, 2 ns suffice ----
     fixture::figure power_mw [expr {1e3 * [fixture::supply_power 2n 0.5n]}]

@@ -22,6 +22,7 @@ namespace eval ::fixture {
     variable dir {}
     variable vdd 1.8
     variable temp 27
+    variable noise_shares {}
 
 }
 
@@ -296,24 +297,51 @@ proc ::fixture::noise_figure {} {
     set source [value "onoise_rsrc"]
     set load [value "onoise_rload"]
     set added [expr {$total * $total - $load * $load}]
-    contributions $total
+    variable noise_shares [contributions $total [expr {$added - $source * $source}]]
     return [measure::noise_figure_db $added [expr {$source * $source}] $temp]
 }
 
-# The largest output noise contributions, as shares of the total power
-proc ::fixture::contributions {total} {
+# Block of a noise source by its instance path: tap 6's transconductor and
+# cascode sit in the terminator but belong to the output stage.
+proc ::fixture::noise_block {name} {
+    switch -regexp -- $name {
+        {xchannel\.xterm\.x(mt6|mc6)\.} { return output }
+        {xchannel\.x(tap[0-9]|sum)\.} { return output }
+        {xchannel\.xlna\.|xchannel\.xlin\.|xchannel\.xlpeak\.} { return lna }
+        {xchannel\.x(cell[0-9]|term|link[0-9]|sec[0-9][ab])\.} { return cells }
+        default { return other }
+    }
+}
+
+# Prints the largest output noise contributions as shares of the total, and
+# returns the shares of the added noise (total less source and load) taken by
+# the LNA, the cells with their links and the output stage, in percent.
+proc ::fixture::contributions {total added} {
     variable handle
     set shares {}
+    set blocks [dict create lna 0.0 cells 0.0 output 0.0 other 0.0]
     foreach line [ngspice::command $handle "print all"] {
         if {[regexp {^\s*onoise[._](\S+)\s*=\s*(\S+)\s*$} $line -> name value]
                 && ![regexp {[._](thermal|1overf|id|rd|rs|rg|igs|igd|igb|rbdb|rbpb|rbpd|rbps|rbsb|corl|spectrum)$} $name]
                 && $name ne "spectrum"} {
-            lappend shares [list $name [expr {100.0 * $value * $value / ($total * $total)}]]
+            set power [expr {[measure::number $value "noise of $name"] ** 2}]
+            lappend shares [list $name [expr {100.0 * $power / ($total * $total)}]]
+            if {$name ni {rsrc rload}} {
+                dict set blocks [noise_block $name] [expr {[dict get $blocks [noise_block $name]] + $power}]
+            }
         }
+    }
+    if {[llength $shares] == 0 || $added <= 0} {
+        error "fixture: .noise printed no contributions"
     }
     foreach pair [lrange [lsort -real -decreasing -index 1 $shares] 0 11] {
         note [format "noise share %6.2f %%  %s" [lindex $pair 1] [lindex $pair 0]]
     }
+    set out {}
+    dict for {block power} $blocks {
+        dict set out $block [expr {100.0 * $power / $added}]
+    }
+    return $out
 }
 
 # Mean power of vdd over a transient, in watts

@@ -60,7 +60,7 @@ set gds2 = $&gds2
 
 * 3.09 to 4.81 GHz in 10 MHz steps: 3.1, 4.0 and 4.8 GHz at points 1, 91, 171
 ac lin 173 3.09e9 4.81e9
-let t = $gm2*(v(xn.i) - v(xn.vg2)) + $gmb2*v(xn.i) + $gds2*(v(xn.i) - v(xn.d2))
+let t = $gm2*(v(xn.i) - v(xn.vg2)) + $gds2*(v(xn.i) - v(xn.d2))
 let tlin = i(vlp)
 let losslin = -db(tlin[91])
 echo "link_loss_lin_db = $&losslin"

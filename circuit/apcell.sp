@@ -5,9 +5,8 @@
 .subckt apcell lin dout gtap s1 s2 d12 d24 t0 t1 t2 t3 t4 ib servo servo_in vdd vss
 
 * Sized for L24 = 0.383 nH, L12 = 0.182 nH and a 3.8 nH link coil, all Q = 10.
-* The link's loss is set by the node capacitances: about 340 fF on the input
-* node i (M1's gate through Cg is 180 fF of it) and 135 fF on dout, with
-* 0.9 mS of conductance on dout. Every bias current follows ib.
+* M1 and M2 run at one current density, so their gm ratio is their finger
+* ratio at every corner. Every bias current follows ib.
 
 * ---------------------------------------------------------------------------
 * Bias input and Pleg1 mirror
@@ -23,8 +22,10 @@ XCvp1       vp1      vdd                        sky130_fd_pr__cap_mim_m3_1     w
 * ---------------------------------------------------------------------------
 * M1 gate and cascode replica
 * ---------------------------------------------------------------------------
-* The PMOS feeds of both replica stacks run at low overdrive (l = 1): their
-* gates sit within 0.15 V of vdd at ss_hot.
+* The replica is one device of eight M1 fingers: the kit shifts Vth at a
+* corner by a factor that follows a device's total width, so a small replica
+* would part from M1 by 5 to 9 % at ss and ff. Its feed is lvt at l = 4,
+* where a short PMOS mirror lost 6 to 13 % to its Vsd.
 XMfeedcas   casfeed  ib       vss      vss      sky130_fd_pr__nfet_01v8        w=64     l=4    nf=16 ad=9.28   as=10.44  pd=68.64 ps=77.22 $ half the ib diode, its finger width
 XPcasdiode  casfeed  casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=25     l=4    nf=5  ad=4.35   as=4.35   pd=31.74 ps=31.74 $ low-overdrive diode, a quarter of a feed unit
 XPcasa      vcas     casfeed  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=100    l=4    nf=20 ad=14.5   as=15.95  pd=105.8 ps=116.4 $ a quarter of the replica's current, unit 1 of 4
@@ -44,10 +45,9 @@ XRgate      vg1      gtap     vss               sky130_fd_pr__res_high_po_0p35 l
 * ---------------------------------------------------------------------------
 * Trim DAC, (15 + code) / 31 of I2
 * ---------------------------------------------------------------------------
-* I2 runs from 0.53 to 1.36 of nominal over the codes while Psteer takes I1
-* from 1.12 to 0.90 of nominal, so the cell's current stays within 4 % and
-* the gm ratio moves about +60 % / -20 % at the end codes (at least 15 %
-* at every corner). Code 16 is the all-pass point at tt.
+* I2 runs from 0.48 to 1.48 of nominal over the codes and I1 stays, so the
+* gm ratio moves +44 to +57 % and -13 to -18 % at the end codes over the
+* corners (bench apcell_ac). Code 16 is the all-pass point at every corner.
 XMdacfix    dsum     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=30     l=4    nf=8  ad=4.35   as=5.438  pd=32.32 ps=40.4  $ 15 units
 XMdac0      db0      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=2      l=4    nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 1 unit
 XSdac0      dsum     t0       db0      vss      sky130_fd_pr__nfet_01v8        w=0.42   l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ bit 0 switch
@@ -61,7 +61,7 @@ XMdac4      db4      ib       vss      vss      sky130_fd_pr__nfet_01v8        w
 XSdac4      dsum     t4       db4      vss      sky130_fd_pr__nfet_01v8        w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ bit 4 switch
 XPdac       dsum     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.852  l=0.35 nf=1  ad=0.5371 as=0.5371 pd=4.284 ps=4.284 $ DAC sum diode
 XCdsum      dsum     vdd                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ Pleg2 gate, AC ground
-XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.591  l=0.35 nf=1  ad=0.461  as=0.461  pd=3.762 ps=3.762 $ I2 / 40, I2 at M1's current density
+XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.758  l=0.35 nf=1  ad=0.51   as=0.51   pd=4.096 ps=4.096 $ I2 / 40, I2 at M1's current density
 XM3rep      vn3      vn3      x3rep    vss      sky130_fd_pr__nfet_01v8        w=1      l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40
 XR3rep      x3rep    vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                     $ R3 x 40
 XCvn3       vn3      vss                        sky130_fd_pr__cap_mim_m3_1     w=31.62 l=31.62                                             $ sink gate, AC ground
@@ -78,9 +78,9 @@ XMfeedcode  gatefeed vn3      codefeed vss      sky130_fd_pr__nfet_01v8        w
 XRfeedcode  codefeed vss      vss               sky130_fd_pr__res_high_po_0p35 l=6.69                                                      $ scaled degeneration
 XPgatediode gatefeed gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=100.8  l=1    nf=1  ad=29.23  as=29.23  pd=202.2 ps=202.2 $ low-overdrive diode
 XPgate2     vcas2    gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=155    l=1    nf=4  ad=22.48  as=33.71  pd=160.2 ps=240.3 $ one M2 finger of current
-XRshift2    vcas2    vg2      vss               sky130_fd_pr__res_high_po_0p35 l=2.2                                                       $ M2 Vds about 0.22 V
+XRshift2    vcas2    vg2      vss               sky130_fd_pr__res_high_po_0p35 l=3.8                                                       $ M2 Vds about 0.22 V
 XCvcas2     vcas2    vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ M2 cascode gate, AC ground
-XM2rep      vg2      vg2      xi       vss      sky130_fd_pr__nfet_01v8        w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ one M2 finger, same bin
+XM2rep      vg2      vg2      xi       xi       sky130_fd_pr__nfet_01v8        w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ one M2 finger, same bin, body on source as M2's
 XRinput     xi       vss      vss               sky130_fd_pr__res_high_po_0p35 l=8.98                                                      $ node i near 0.48 V
 XCvg2       vg2      vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ M2 gate, AC ground
 
@@ -91,13 +91,14 @@ XCvg2       vg2      vss                        sky130_fd_pr__cap_mim_m3_1     w
 * with the bottom plate on node i.
 XCcouple    lin      i                          sky130_fd_pr__cap_mim_m3_2     w=50 l=50                                                   $ link coupling, top plate on lin
 CWcc        i        vss                        25f                                                                                        $ Cc bottom plate estimate
-XM2         d2       vg2      i        vss      sky130_fd_pr__nfet_01v8        w=47.5   l=0.15 nf=19 ad=7.25   as=7.25   pd=55.8  ps=55.8  $ M1's current density, 19 of M1's 52 fingers
+XM2         d2       vg2      i        i        sky130_fd_pr__nfet_01v8        w=52.5   l=0.15 nf=21 ad=7.975  as=7.975  pd=61.38 ps=61.38 $ M1's current density, 21 of M1's 52 fingers; body on source
+CWpw2       i        vdd                        30f                                                                                        $ M2's isolated p-well to deep n-well, estimate
 XM2cas      dout     vcas2    d2       vss      sky130_fd_pr__nfet_01v8_lvt    w=30     l=0.15 nf=12 ad=4.35   as=5.075  pd=33.48 ps=39.06 $ lvt: room for M2 below
 XM3         i        vn3      n3       vss      sky130_fd_pr__nfet_01v8        w=40     l=0.25 nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9  $ sinks I2, l = 0.25 for output resistance
 XR3a        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise
 XR3b        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 2
 XR3c        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 3
-XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=38.73 l=38.73                                             $ k = Cg / (Cg + Cgg) = 0.93
+XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=32    l=32                                                $ k = Cg / (Cg + Cgg) = 0.93
 CWcg        i        vss                        15f                                                                                        $ Cg bottom plate estimate
 CWi         i        vss                        10f                                                                                        $ wire load estimate
 CWg         gtap     vss                        5f                                                                                         $ wire load estimate
@@ -111,10 +112,11 @@ CWg         gtap     vss                        5f                              
 XM1         cd       gtap     s1       vss      sky130_fd_pr__nfet_01v8        w=130    l=0.15 nf=52 ad=18.85  as=19.57  pd=145.1 ps=150.7 $ gm1 = 28 mS at 2.7 mA
 XMcas       dout     vcas     cd       vss      sky130_fd_pr__nfet_01v8_lvt    w=60     l=0.15 nf=24 ad=8.7    as=9.425  pd=66.96 ps=72.54 $ lvt cascode, dout high-Z
 XSzero      s1       gzero    azero    vss      sky130_fd_pr__nfet_01v8        w=440    l=0.15 nf=88 ad=63.8   as=65.25  pd=465.5 ps=476.1 $ state 0, 1.7 ohm on
-Rlevel0     azero    vss                        sky130_fd_pr__res_generic_l1   w=10 l=1.057                                                $ state 0 level
+Rlevel0     azero    vss                        sky130_fd_pr__res_generic_l1   w=10 l=0.83                                                 $ state 0 level
 XS12        s1       g12      a12      vss      sky130_fd_pr__nfet_01v8        w=440    l=0.15 nf=88 ad=63.8   as=65.25  pd=465.5 ps=476.1 $ state 12, L24 shorted
-Rlevel12    a12      s2                         sky130_fd_pr__res_generic_l1   w=10 l=0.3252                                               $ state 12 level
-XS24        s2       g24      vss      vss      sky130_fd_pr__nfet_01v8        w=440    l=0.15 nf=88 ad=63.8   as=65.25  pd=465.5 ps=476.1 $ state 24, L12 shorted
+Rlevel12    a12      s2                         sky130_fd_pr__res_generic_l1   w=10 l=0.32                                                 $ state 12 level
+XS24        s2       g24      a24      vss      sky130_fd_pr__nfet_01v8        w=440    l=0.15 nf=88 ad=63.8   as=65.25  pd=465.5 ps=476.1 $ state 24, L12 shorted
+Rlevel24    a24      vss                        sky130_fd_pr__res_generic_l1   w=10 l=0.75                                                 $ state 24 level, cancels the Cgs step
 CWs1        s1       vss                        5f                                                                                         $ wire load estimate
 CWs2        s2       vss                        5f                                                                                         $ wire load estimate
 
@@ -144,7 +146,7 @@ XNb24       g24      d24b     vss      vss      sky130_fd_pr__nfet_01v8        w
 * No resistor on dout and no shunt MIM: its 135 fF are the legs' and the
 * cascodes' drains, and the servo below holds its level.
 XPleg1      dout     vp1      vdd      vdd      sky130_fd_pr__pfet_01v8        w=150    l=0.35 nf=52 ad=21.75  as=22.59  pd=165.1 ps=171.4 $ I1, Vdsat 0.42 V for a small drain
-XPleg2      dout     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=63.65  l=0.35 nf=24 ad=9.23   as=10     pd=70.5  ps=76.3  $ I2, follows the trim
+XPleg2      dout     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=70.35  l=0.35 nf=24 ad=10.2   as=11.05  pd=77.18 ps=83.59 $ I2, follows the trim
 CWdout      dout     vss                        10f                                                                                        $ wire load estimate
 
 * ---------------------------------------------------------------------------

@@ -40,7 +40,7 @@ XMdacfix    dsum     ib       vss      vss      sky130_fd_pr__nfet_01v8        w
 XMdacmid    dsum     ib       vss      vss      sky130_fd_pr__nfet_01v8        w=32     l=4    nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9  $ code 16
 XPdac       dsum     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.852  l=0.35 nf=1  ad=0.5371 as=0.5371 pd=4.284 ps=4.284 $ DAC sum diode
 XCdsum      dsum     vdd                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ Pleg2 gate, AC ground
-XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.591  l=0.35 nf=1  ad=0.461  as=0.461  pd=3.762 ps=3.762 $ I2 / 40, I2 at M1's current density
+XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.758  l=0.35 nf=1  ad=0.51   as=0.51   pd=4.096 ps=4.096 $ I2 / 40, I2 at M1's current density
 XM3rep      vn3      vn3      x3rep    vss      sky130_fd_pr__nfet_01v8        w=1      l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40
 XR3rep      x3rep    vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                     $ R3 x 40
 XCvn3       vn3      vss                        sky130_fd_pr__cap_mim_m3_1     w=31.62 l=31.62                                             $ sink gate, AC ground
@@ -53,9 +53,9 @@ XMfeedcode  gatefeed vn3      codefeed vss      sky130_fd_pr__nfet_01v8        w
 XRfeedcode  codefeed vss      vss               sky130_fd_pr__res_high_po_0p35 l=6.69                                                      $ scaled degeneration
 XPgatediode gatefeed gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=100.8  l=1    nf=1  ad=29.23  as=29.23  pd=202.2 ps=202.2 $ low-overdrive diode
 XPgate2     vcas2    gatefeed vdd      vdd      sky130_fd_pr__pfet_01v8        w=155    l=1    nf=4  ad=22.48  as=33.71  pd=160.2 ps=240.3 $ one M2 finger of current
-XRshift2    vcas2    vg2      vss               sky130_fd_pr__res_high_po_0p35 l=2.2                                                       $ M2 Vds about 0.22 V
+XRshift2    vcas2    vg2      vss               sky130_fd_pr__res_high_po_0p35 l=3.8                                                       $ M2 Vds about 0.22 V
 XCvcas2     vcas2    vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ M2 cascode gate, AC ground
-XM2rep      vg2      vg2      xi       vss      sky130_fd_pr__nfet_01v8        w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ one M2 finger, same bin
+XM2rep      vg2      vg2      xi       xi       sky130_fd_pr__nfet_01v8        w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58  ps=5.58  $ one M2 finger, same bin, body on source as M2's
 XRinput     xi       vss      vss               sky130_fd_pr__res_high_po_0p35 l=8.98                                                      $ node i near 0.48 V
 XCvg2       vg2      vss                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ M2 gate, AC ground
 
@@ -64,13 +64,14 @@ XCvg2       vg2      vss                        sky130_fd_pr__cap_mim_m3_1     w
 * ---------------------------------------------------------------------------
 XCcouple    lin      i                          sky130_fd_pr__cap_mim_m3_2     w=50 l=50                                                   $ link coupling, top plate on lin
 CWcc        i        vss                        25f                                                                                        $ Cc bottom plate estimate
-XM2         d2       vg2      i        vss      sky130_fd_pr__nfet_01v8        w=47.5   l=0.15 nf=19 ad=7.25   as=7.25   pd=55.8  ps=55.8  $ M1's current density, 19 of M1's 52 fingers
+XM2         d2       vg2      i        i        sky130_fd_pr__nfet_01v8        w=52.5   l=0.15 nf=21 ad=7.975  as=7.975  pd=61.38 ps=61.38 $ M1's current density, 21 of M1's 52 fingers; body on source
+CWpw2       i        vdd                        30f                                                                                        $ M2's isolated p-well to deep n-well, estimate
 XM2cas      dterm    vcas2    d2       vss      sky130_fd_pr__nfet_01v8_lvt    w=30     l=0.15 nf=12 ad=4.35   as=5.075  pd=33.48 ps=39.06 $ lvt: room for M2 below
 XM3         i        vn3      n3       vss      sky130_fd_pr__nfet_01v8        w=40     l=0.25 nf=8  ad=5.8    as=7.25   pd=42.32 ps=52.9  $ sinks I2, l = 0.25 for output resistance
 XR3a        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise
 XR3b        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 2
 XR3c        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 3
-XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=38.73 l=38.73                                             $ k = Cg / (Cg + Cgg) = 0.93
+XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=32    l=32                                                $ k = Cg / (Cg + Cgg) = 0.93
 CWcg        i        vss                        15f                                                                                        $ Cg bottom plate estimate
 CWi         i        vss                        10f                                                                                        $ wire load estimate
 CWg         gtap     vss                        5f                                                                                         $ wire load estimate

@@ -173,3 +173,104 @@ The second review's cases, each with what was done about it.
      - blocks NF at ss_hot
      - The NF measurement scales the source's noise to 290 K.
      - test ``nf_attenuator_at_85c``; bench ``channel``.
+
+3. Review of the first cut and of revision 2
+============================================
+
+The first transistor-level cut and the revision that answers it were reviewed
+in the same way. The table lists each case with the fix made and the run that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - A 6 mS delay tap read the last node, so the tap, the summing load and
+       the follower made 57 to 61 % of the output noise.
+     - blocks NF
+     - Tap 6 is the terminator's M1-sized transconductor (M1's size and bias,
+       cascoded and switched into sum).
+     - bench ``channel``: noise shares of the LNA, the cells and the output
+       stage as figures; row ``dr14_output_noise_share`` at every corner.
+   * - DR15
+     - The common gm ratio drifted to 1.87 at ss_cold, spreading S21 by
+       2.27 dB and costing the cold chain about 7 dB.
+     - blocks S21 spread, NF
+     - M2 runs at M1's current density with its body on its source; M1's
+       replica is eight of M1's fingers (the kit's corner shift of Vth
+       follows a device's total width); the ib mirrors and the replica feed
+       are long devices.
+     - row ``dr15_common_ratio`` (bench ``apcell_ac``) at every corner;
+       tests ``trim_common_ratio_error_beyond_bound_fails`` and
+       ``trim_common_corner_shift_left_to_gain``; bench ``channel`` S21
+       spread at every corner.
+   * - DR16
+     - The schematic corners carry no mismatch, so the ratio search never
+       acted on a channel.
+     - hides a trim fault
+     - Five fixed-seed mismatch samples of the trimmed channel at tt.
+     - rows ``dr16_trimmed_spread_mismatch`` and ``dr16_trimmed_line_mismatch``
+       (bench ``channel``, 5 samples); trim words printed per sample.
+   * - DR17
+     - The cells' drain servo and the LNA's level loop had no stability bench.
+     - unshown stability
+     - Each loop is broken at a pin pair that the channel joins by a wire.
+     - benches ``servo_loop`` and ``lna_loop`` (Middlebrook); rows
+       ``dr17_servo_phase_margin``, ``dr17_servo_gain_margin``,
+       ``dr17_lna_loop_phase_margin``, ``dr17_lna_loop_gain_margin`` at every
+       corner; tests of the margin measurement in ``tests/loop_test.tcl``.
+   * - DR18
+     - The bias block held a 0 V probe source, an ideal element in the IP.
+     - blocks LVS of the bias block
+     - The core loop is broken at the bias pins ``core`` and ``core_in``,
+       which the channel joins by a wire; the probe lives in the bench.
+     - bench ``bias_loop`` (row ``bias_loop_stability``) at every corner.
+   * - DR19
+     - At a working level the rectified baseband tail moved the pulse's
+       energy centroid by tens of picoseconds.
+     - degrades pulse agreement
+     - The arrival is taken from the output filtered to the band.
+     - tests of the pulse measurement with a known baseband tail; bench
+       ``pulse_level`` at tt, 10 dB below the measured input P1dB.
+   * - DR20
+     - A node budget met by M1 alone needs an fT above 77 GHz.
+     - degrades NF through the links
+     - The node is tallied device by device; Cg is smaller (k = 0.90), which
+       takes M1's share of node i down with it.
+     - bench ``apcell_ac`` prints node_m1_ff, node_m2_ff, node_m3_ff and the
+       fixed estimates; row ``dr11_link_loss`` (bench ``link_ac``), pending.
+   * - DR21
+     - An M1-sized tap 6 draws 2.5 mA through RLsum, which would leave the
+       DC-coupled follower's sink in triode at ss_cold.
+     - degrades S21 and NF at ss_cold
+     - The follower is AC-coupled from sum, its gate resting at vdd.
+     - row ``dr21_sum_headroom`` (bench ``sum_op``, tap 6 and tap 0 selected)
+       at every corner.
+   * - DR22
+     - A trim aimed at 0 dB of r_k would drag every cell off the all-pass
+       point.
+     - blocks full scale and every trimmed row at ss_cold
+     - The trim keeps the six cells' mean as the target and fails beyond
+       four codes of nominal or when the mean r_k exceeds 1.5 dB / 6.
+     - tests ``trim_word_beyond_window_fails_both_orders``,
+       ``trim_one_cell_off_among_five``,
+       ``trim_common_ratio_error_beyond_bound_fails``; row ``dr22_state_ratio``.
+   * - DR23
+     - A cascoded PMOS leg on d_k needs the servo's reference at the centre
+       of a window that a fixed 0.63 vdd misses.
+     - degrades NF through the links
+     - Tried and withdrawn: the cascoded leg left Pleg1 in triode at ss_hot
+       and detuned the link (doc/failures.md); the bare legs remain.
+     - row ``dr7_cell_headroom`` (bench ``cell_op``) at every corner.
+   * - DR24
+     - Cells scaled down with tap 6 scaled alike leave the output stage's
+       share unchanged, and node 7 then differs from the other nodes.
+     - degrades the NF fallback
+     - Tap 6 keeps M1's size; the cells are not scaled yet.
+     - bench ``link_ac``; signoff/pending (NF).

@@ -194,3 +194,50 @@ Each entry names what failed, its cause and the fix.
   A single feed PMOS four times as wide and a resistor with mult = 4 did not scale (another model bin; the
   resistor's drop grew fourfold) and moved M1's current by 1.9 %, enough to put ss_cold's gain code on its
   end; with copies the operating point is the original's to four digits.
+
+## Revision 2 (noise figure, common ratio, loops, drawn tap)
+
+- **Common ratio drifted with the corner (attempt on DR15).** With M2 at its own density and M1's current
+  set by a replica of 1.25 um fingers, the effective ratio ran from 1.90 (cold corners) to 2.05. Three causes,
+  measured one at a time in an operating-point deck: the kit shifts Vth at a corner by a factor that follows a
+  device's total width (0.035 x 7 / w), so a small replica and a 130 um M1 part by 5 to 9 % at ss and ff; the
+  replica feed's PMOS mirror (l = 0.35) lost 6 to 13 % to its Vsd, and at l = 2 its diode squeezed the NMOS
+  feed into triode at ss_cold; and M2's body effect (gmb2 / gm2 from 0.11 at ff_cold to 0.14 at ss_cold).
+  Fix: M1's replica is one device of eight M1 fingers, the feed is lvt PMOS at l = 4 from ib mirrors at
+  l = 4, M2 runs at M1's current density (21 of 52 fingers) with its body on its source, and Cg is smaller
+  (k = 0.90). The ratio now lies within 2.005 to 2.031 over the corners (bench apcell_ac, schematic).
+- **Removing Psteer.** The trim DAC also took I1 down as it took I2 up, through a short PMOS whose match to
+  the DAC diode moved with the corner. It is gone; the DAC acts on I2 alone, whose chain held within 1 %.
+- **Level resistors against the corner.** A state's level step from M1's Cgs grows as 1/fT, which a fixed
+  resistor cancels at one corner only. Switches sized for more Ron in the 24 ps arm (Ron also grows as 1/gm)
+  made it worse: S24 is in parallel with L12, so its Ron shows up partly as inductance and raised the 24 ps
+  state's level at ss_hot. Fix: equal switches again and the li1 level resistors set so that the corners'
+  steps straddle zero (state 24 against state 0 at 4 GHz: -0.21 to +0.22 dB); the S21 spread of the trimmed
+  channel is 0.41 to 1.06 dB over the corners.
+- **NF, attempt 1: tap 6 and the common ratio.** Tap 6 as an M1-sized transconductor on the cells' M1 bias,
+  the follower AC-coupled from sum, the ratio held by design and the gain target set where ss_cold reaches
+  code 14. NF went from 17.4-20.0 dB to 10.9-12.3 dB (ss_hot worst, channel bench, schematic). The cells'
+  last stages now dominate: cell 6 alone makes about 22 % of the output noise and cell 5 14 %, because each
+  link loses 1.4 to 3.1 dB (bench link_ac) before the next cell adds its own.
+- **NF, attempt 2: cascoded PMOS legs (DR23).** A lvt PMOS cascode under the legs (legs at 0.3 V of Vdsat,
+  gate 0.5 V below a cascode's Vsg, servo reference at 0.55 vdd) took dout's conductance down, but at
+  1.62 V it left Pleg1 0.06 V into triode at ss_hot and moved the link off its tuning: link loss 2.8 dB at tt
+  and 4.3 dB at ss_hot against 2.0 and 3.0 dB without it. Withdrawn.
+- **NF, attempt 3: node i capacitance.** A smaller coupling capacitor (2.4 pF, bottom plate halved) with the
+  coil retuned, a narrower M3, and longer PMOS legs (l = 0.5) for less dout conductance: each cut the node's
+  capacitance or conductance and each added it elsewhere (Cc's reactance, M3's output conductance, the legs'
+  drain area); link loss at tt moved from 2.0 dB to 1.85-2.3 dB with worse flatness. Withdrawn. What remains
+  is the plan's last lever, scaling the cells down with tap 6 kept (DR24), and more LNA gain.
+- **Summing pole below budget.** With tap 6's cascode drain and the AC-coupled follower on sum the summing
+  node carries about 200 fF on 150 ohm: its pole sits at 4.5 to 6.5 GHz (bench sum_op) against 7 GHz. It is
+  common to every setting and leaves the spread and the delay line alone; the flatness of the trimmed
+  channel stays at 2.3 to 3.3 %.
+- **Loop benches needed the terminator's new pins.** The first four-corner run of the servo and LNA loop
+  benches failed with too few parameters for `term`, whose pins grew by sum and sel. Fix: the benches give
+  the terminator its pins, with sum on the kit resistor as in cell_op.
+- **Tap layout.** Each of Mt's 14 gates first had its own strap to a third-metal track, 13.8 fF on tg (input
+  43.8 fF extracted, gm 9 % low); one first-metal bus over the gates brought it to 10.3 fF (37.3 fF input).
+  A riser without its via2 split tg in two, and the extracted tap still simulated, at 0.007 mS, because the
+  first bound was 0; the tap_gm row now has a real floor. MIM spacing (capm.11), n-well notches (nwell.2a,
+  hvi.5) and third-metal minimum area (met3.6) were mended in the script. The kit's MIM generator clamps a
+  plate to 30 um without a word, so the script stops instead; the cell's larger MIMs will need unit forms.
