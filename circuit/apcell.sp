@@ -59,11 +59,17 @@ XMdac3      db3      ib       vss      vss      sky130_fd_pr__nfet_01v8        w
 XSdac3      dsum     t3       db3      vss      sky130_fd_pr__nfet_01v8        w=2      l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ bit 3 switch
 XMdac4      db4      ib       vss      vss      sky130_fd_pr__nfet_01v8        w=32     l=4    nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9  $ 16 units
 XSdac4      dsum     t4       db4      vss      sky130_fd_pr__nfet_01v8        w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ bit 4 switch
-XPdac       dsum     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.852  l=0.35 nf=1  ad=0.5371 as=0.5371 pd=4.284 ps=4.284 $ DAC sum diode
+XPdac       dsum     dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=7.408  l=1.4  nf=1  ad=2.148  as=2.148  pd=15.4  ps=15.4  $ DAC sum diode, long for matching
 XCdsum      dsum     vdd                        sky130_fd_pr__cap_mim_m3_1     w=44.72 l=44.72                                             $ Pleg2 gate, AC ground
-XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.758  l=0.35 nf=1  ad=0.51   as=0.51   pd=4.096 ps=4.096 $ I2 / 40, I2 at M1's current density
-XM3rep      vn3      vn3      x3rep    vss      sky130_fd_pr__nfet_01v8        w=1      l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40
-XR3rep      x3rep    vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                     $ R3 x 40
+XPsink      vn3      dsum     vdd      vdd      sky130_fd_pr__pfet_01v8        w=27.5   l=1.4  nf=4  ad=3.988  as=5.981  pd=28.66 ps=42.99 $ I2 / 10, I2 at M1's current density
+XM3repa     vn3      vn3      x3repa   vss      sky130_fd_pr__nfet_01v8        w=1      l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40, unit 1 of 4: four draws average I2's mismatch
+XR3repa     x3repa   vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                     $ R3 x 40, unit 1 of 4
+XM3repb     vn3      vn3      x3repb   vss      sky130_fd_pr__nfet_01v8        w=1      l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40, unit 2 of 4
+XR3repb     x3repb   vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                     $ R3 x 40, unit 2 of 4
+XM3repc     vn3      vn3      x3repc   vss      sky130_fd_pr__nfet_01v8        w=1      l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40, unit 3 of 4
+XR3repc     x3repc   vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                     $ R3 x 40, unit 3 of 4
+XM3repd     vn3      vn3      x3repd   vss      sky130_fd_pr__nfet_01v8        w=1      l=0.25 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ M3 / 40, unit 4 of 4
+XR3repd     x3repd   vss      vss               sky130_fd_pr__res_high_po_0p35 l=2.248                                                     $ R3 x 40, unit 4 of 4
 XCvn3       vn3      vss                        sky130_fd_pr__cap_mim_m3_1     w=31.62 l=31.62                                             $ sink gate, AC ground
 
 * ---------------------------------------------------------------------------
