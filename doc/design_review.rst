@@ -236,8 +236,9 @@ now covers it.
        energy centroid by tens of picoseconds.
      - degrades pulse agreement
      - The arrival is taken from the output filtered to the band.
-     - tests of the pulse measurement with a known baseband tail; bench
-       ``pulse_level`` at tt, 10 dB below the measured input P1dB.
+     - test ``arrival_ignores_baseband_tail`` and the other band-arrival
+       cases; row ``dr19_pulse_working_level`` (bench ``pulse_level``) at tt,
+       10 dB below the input P1dB that the bench measures.
    * - DR20
      - A node budget met by M1 alone needs an fT above 77 GHz.
      - degrades NF through the links

@@ -298,6 +298,159 @@ proc ::measure::pulse_delay {times input output} {
 }
 
 # ===========================================================================
+# Pulse arrival in the band
+# ===========================================================================
+
+# Zero-phase band filter: flat from low to high, raised-cosine skirts of
+# width skirt outside. Returns {W dW/df}.
+proc ::measure::band_window {f low high skirt} {
+    variable pi
+    set a [expr {$pi / (2.0 * $skirt)}]
+    if {$f >= $low && $f <= $high} {
+        return {1.0 0.0}
+    }
+    if {$f > $low - $skirt && $f < $low} {
+        set x [expr {$a * ($low - $f)}]
+        return [list [expr {cos($x) ** 2}] [expr {$a * sin(2 * $x)}]]
+    }
+    if {$f > $high && $f < $high + $skirt} {
+        set x [expr {$a * ($f - $high)}]
+        return [list [expr {cos($x) ** 2}] [expr {-$a * sin(2 * $x)}]]
+    }
+    return {0.0 0.0}
+}
+
+# Energy centroid and RMS duration of a record after the band filter, both
+# found in the frequency domain. The record is taken as piecewise linear and
+# held at its end values outside, so its spectrum is exact, X = -S / w^2 with
+# S the sum of the slope changes times exp(-jwt). Holding the ends matters:
+# a level left when the record stops (a bias settling behind the DC block)
+# would, cut to zero, be a step whose 1/f spectrum reaches into the band.
+# Returns {centroid rms}.
+proc ::measure::band_centroid {times values low high skirt} {
+    variable pi
+    set t [numbers $times "time" 3]
+    set v [numbers $values "sample" 3]
+    increasing $t "time"
+    if {[llength $t] != [llength $v]} {
+        error "measure: [llength $t] times but [llength $v] samples"
+    }
+    set n [llength $t]
+    set start [lindex $t 0]
+    set length [expr {[lindex $t end] - $start}]
+
+    # sampling must resolve the top of the filter
+    set top [expr {$high + $skirt}]
+    for {set i 1} {$i < $n} {incr i} {
+        set step [expr {[lindex $t $i] - [lindex $t [expr {$i - 1}]]}]
+        if {$step > 1.0 / (8 * $top)} {
+            error "measure: a time step of $step s is too coarse for [format %g $top] Hz"
+        }
+    }
+
+    # slope changes at the samples
+    set knots {}
+    set weights {}
+    set previous 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        if {$i < $n - 1} {
+            set slope [expr {([lindex $v [expr {$i + 1}]] - [lindex $v $i]) \
+                                 / ([lindex $t [expr {$i + 1}]] - [lindex $t $i])}]
+        } else {
+            set slope 0.0
+        }
+        set change [expr {$slope - $previous}]
+        if {$change != 0} {
+            lappend knots [expr {[lindex $t $i] - $start}]
+            lappend weights $change
+        }
+        set previous $slope
+    }
+
+    # frequency grid fine enough for a record and filter of this length
+    set span [expr {2 * $length + 1.0 / $skirt}]
+    set points [expr {int(ceil(4 * ($top - $low + $skirt) * $span)) + 1}]
+    set df [expr {($top - $low + $skirt) / ($points - 1)}]
+    set energy 0.0
+    set moment 0.0
+    set second 0.0
+    for {set k 1} {$k < $points - 1} {incr k} {
+        set f [expr {$low - $skirt + $k * $df}]
+        lassign [band_window $f $low $high $skirt] w dw
+        set w2pi [expr {2 * $pi * $f}]
+        set sre 0.0
+        set sim 0.0
+        set dre 0.0
+        set dim 0.0
+        foreach x $knots c $weights {
+            set phase [expr {$w2pi * $x}]
+            set cr [expr {$c * cos($phase)}]
+            set ci [expr {-$c * sin($phase)}]
+            set sre [expr {$sre + $cr}]
+            set sim [expr {$sim + $ci}]
+            set dre [expr {$dre + $x * $ci}]
+            set dim [expr {$dim - $x * $cr}]
+        }
+        # X = -S / w^2, dX/dw = 2 S / w^3 - S' / w^2, S' = dS/dw
+        set w4 [expr {$w2pi ** 4}]
+        set xx [expr {($sre * $sre + $sim * $sim) / $w4}]
+        set energy [expr {$energy + $w * $w * $xx}]
+        set moment [expr {$moment - $w * $w * ($sre * $dim - $sim * $dre) / $w4}]
+        set xre [expr {-$sre / $w2pi ** 2}]
+        set xim [expr {-$sim / $w2pi ** 2}]
+        set xdre [expr {2 * $sre / $w2pi ** 3 - $dre / $w2pi ** 2}]
+        set xdim [expr {2 * $sim / $w2pi ** 3 - $dim / $w2pi ** 2}]
+        set dwdw [expr {$dw / (2 * $pi)}]
+        set yre [expr {$dwdw * $xre + $w * $xdre}]
+        set yim [expr {$dwdw * $xim + $w * $xdim}]
+        set second [expr {$second + $yre * $yre + $yim * $yim}]
+    }
+    if {$energy <= 0} {
+        error "measure: the record holds no energy in [format %g $low] .. [format %g $high] Hz"
+    }
+    set centroid [expr {$moment / $energy}]
+    set rms [expr {sqrt(max(0.0, $second / $energy - $centroid * $centroid))}]
+    if {$centroid - 3 * $rms < 0 || $centroid + 3 * $rms > $length} {
+        error "measure: the burst is not inside the record (centroid [format %.4g [expr {$start + $centroid}]] s, rms [format %.3g $rms] s)"
+    }
+    return [list [expr {$start + $centroid}] $rms]
+}
+
+# Delay of a pulse from input to output in the band: the shift of the energy
+# centroid of both records after the same zero-phase filter. The filter is
+# real and even in frequency, so it moves no phase, and the centroid of a
+# filtered record is its group delay averaged with the weight W^2 |X|^2. A
+# Gaussian burst's own group delay is its centre at every frequency, so the
+# shift is the network's group delay weighted by the output's in-band energy
+# spectrum, which is centred on 4 GHz. A baseband tail from rectification
+# and a second harmonic lie outside the skirts and get no weight.
+proc ::measure::band_arrival {times input output {low 3.1e9} {high 4.8e9} {skirt 0.3e9}} {
+    set low [number $low "band start"]
+    set high [number $high "band stop"]
+    set skirt [number $skirt "skirt"]
+    if {$low - $skirt <= 0 || $high <= $low || $skirt <= 0} {
+        error "measure: band $low .. $high Hz with skirts of $skirt Hz is not a band"
+    }
+    set in [lindex [band_centroid $times $input $low $high $skirt] 0]
+    set out [lindex [band_centroid $times $output $low $high $skirt] 0]
+    return [expr {$out - $in}]
+}
+
+# Largest distance between paired values of two equal lists.
+proc ::measure::worst_gap {values references} {
+    set a [numbers $values "value"]
+    set b [numbers $references "reference"]
+    if {[llength $a] != [llength $b]} {
+        error "measure: [llength $a] values but [llength $b] references"
+    }
+    set worst 0.0
+    foreach x $a y $b {
+        set worst [expr {max($worst, abs($x - $y))}]
+    }
+    return $worst
+}
+
+# ===========================================================================
 # Compression
 # ===========================================================================
 
@@ -366,4 +519,86 @@ proc ::measure::compression_point {inputs outputs} {
         set previous [list $x $drop]
     }
     error "measure: the gain never falls 1 dB (highest level [lindex $p end] dBm)"
+}
+
+# Input levels for compression_point, chosen as they are measured. The gain
+# command takes an input level in dBm and returns the output level in dBm,
+# and reference is the small-signal gain in dB from an AC analysis.
+# The first level is stepped down 10 dB at a time until its gain agrees
+# with the reference within tolerance, so that the points above it measure
+# compression and not the bench's accuracy. Each next level is aimed at the
+# 1 dB point by a third-order law from the last drop, 2 to 8 dB up. Once the
+# point is bracketed, a power law through the bracket's ends aims the next
+# level, kept 1 dB inside them, until the ends lie at most 2 dB apart. The
+# laws only choose where to measure, and the figure interpolates measured
+# points. Returns {inputs outputs}, ascending.
+proc ::measure::compression_search {gain reference first lowest highest {tolerance 0.1} {tones 10}} {
+    set reference [number $reference "small-signal gain"]
+    set level [number $first "first level"]
+    set count 0
+
+    # small-signal reference level
+    while {1} {
+        if {$level < $lowest} {
+            error "measure: no level down to $lowest dBm has the small-signal gain of $reference dB within $tolerance dB"
+        }
+        set out [number [{*}$gain $level] "output level at $level dBm"]
+        incr count
+        if {abs(($out - $level) - $reference) <= $tolerance} {
+            break
+        }
+        set level [expr {$level - 10.0}]
+    }
+    set small [expr {$out - $level}]
+    set points [list [list $level $out]]
+
+    # aim at the 1 dB point, then narrow the bracket
+    set target [expr {1 - 10 ** (-1 / 20.0)}]
+    set below [list $level 0.0]
+    set above {}
+    while {$above eq {} || [lindex $above 0] - [lindex $below 0] > 2.0 + 1e-9} {
+        if {$count >= $tones} {
+            error "measure: no 1 dB bracket within $tones levels"
+        }
+        lassign $below low drop
+        set shortfall [expr {1 - 10 ** (-$drop / 20.0)}]
+        if {$above eq {}} {
+            if {$drop < 0.05} {
+                set step 8.0
+            } else {
+                set step [expr {min(8.0, max(2.0, 10 * log10($target / $shortfall)))}]
+            }
+            set level [expr {$low + $step}]
+            if {$level > $highest} {
+                error "measure: the gain never falls 1 dB (highest level $highest dBm)"
+            }
+        } else {
+            lassign $above high high_drop
+            if {$drop < 0.05} {
+                set level [expr {0.5 * ($low + $high)}]
+            } else {
+                set high_shortfall [expr {1 - 10 ** (-$high_drop / 20.0)}]
+                set slope [expr {log10($high_shortfall / $shortfall) / ($high - $low)}]
+                set level [expr {$low + log10($target / $shortfall) / $slope}]
+            }
+            set level [expr {min($high - 1.0, max($low + 1.0, $level))}]
+        }
+        set out [number [{*}$gain $level] "output level at $level dBm"]
+        incr count
+        lappend points [list $level $out]
+        set drop [expr {$small - ($out - $level)}]
+        if {$drop >= 1.0} {
+            set above [list $level $drop]
+        } else {
+            set below [list $level $drop]
+        }
+    }
+    set points [lsort -real -index 0 $points]
+    set inputs {}
+    set outputs {}
+    foreach point $points {
+        lappend inputs [lindex $point 0]
+        lappend outputs [lindex $point 1]
+    }
+    return [list $inputs $outputs]
 }

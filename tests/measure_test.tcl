@@ -261,6 +261,140 @@ harness::case pulse_delay_bad_input_fails {
 }
 
 # ===========================================================================
+# Pulse arrival in the band
+# ===========================================================================
+
+# The bench's record: 3.6 ns at a 3 ps step, the burst centred at 1.2 ns.
+set ::mtest::record [::mtest::sweep 0 3.6e-9 3e-12]
+
+proc ::mtest::burst_at {centre {gain 1.0} {offset 0.0} {carrier 4e9}} {
+    return [::mtest::gaussian_burst $::mtest::record $centre 0.3e-9 $carrier $gain $offset]
+}
+
+# Rectification seen at the output: the squared envelope, lagging the burst
+# by 250 ps, and a bias shift that rises with it and is still there when the
+# record ends.
+proc ::mtest::with_tail {times values centre size} {
+    set out {}
+    foreach t $times v $values {
+        set u [expr {$t - $centre - 0.25e-9}]
+        set envelope [expr {exp(-$u * $u / (2 * 0.3e-9 * 0.3e-9))}]
+        set shift [expr {0.5 * (1 + tanh(($t - $centre - 0.4e-9) / 0.3e-9))}]
+        lappend out [expr {$v + $size * ($envelope * $envelope + 0.5 * $shift)}]
+    }
+    return $out
+}
+
+harness::case arrival_plain_delay {
+    set in [::mtest::burst_at 1.2e-9]
+    set out [::mtest::burst_at [expr {1.2e-9 + 423e-12}] 0.5 0.3]
+    harness::near [measure::band_arrival $::mtest::record $in $out] 423e-12 0.02e-12 "423 ps, halved, offset"
+}
+
+harness::case arrival_negative_delay {
+    set in [::mtest::burst_at 1.5e-9]
+    set out [::mtest::burst_at [expr {1.5e-9 - 40e-12}] 2.0]
+    harness::near [measure::band_arrival $::mtest::record $in $out] -40e-12 0.02e-12 "-40 ps"
+}
+
+harness::case arrival_records_swapped {
+    set in [::mtest::burst_at 1.2e-9]
+    set out [::mtest::burst_at [expr {1.2e-9 + 150e-12}] 0.3]
+    harness::near [measure::band_arrival $::mtest::record $out $in] -150e-12 0.02e-12 "output given as input"
+}
+
+harness::case arrival_inverted_output {
+    set in [::mtest::burst_at 1.2e-9]
+    set out [::mtest::burst_at [expr {1.2e-9 + 150e-12}] -0.7]
+    harness::near [measure::band_arrival $::mtest::record $in $out] 150e-12 0.02e-12 "inverted burst"
+}
+
+# The whole-record centroid reads this case over 20 ps late, and the band
+# arrival must still read the burst's own delay.
+harness::case arrival_ignores_baseband_tail {
+    set in [::mtest::burst_at 1.2e-9]
+    set centre [expr {1.2e-9 + 423e-12}]
+    set out [::mtest::with_tail $::mtest::record [::mtest::burst_at $centre 0.5] $centre 0.05]
+    set old [measure::pulse_delay $::mtest::record $in $out]
+    if {abs($old - 423e-12) < 20e-12} {
+        error "the tail must move the whole-record centroid by over 20 ps (it read [expr {$old * 1e12}] ps)"
+    }
+    harness::near [measure::band_arrival $::mtest::record $in $out] 423e-12 0.05e-12 "burst with a baseband tail"
+}
+
+harness::case arrival_ignores_second_harmonic {
+    set in [::mtest::burst_at 1.2e-9]
+    set out {}
+    foreach a [::mtest::burst_at 1.35e-9] b [::mtest::burst_at 1.7e-9 0.3 0.0 8e9] {
+        lappend out [expr {$a + $b}]
+    }
+    harness::near [measure::band_arrival $::mtest::record $in $out] 150e-12 0.05e-12 "8 GHz burst 350 ps later"
+}
+
+harness::case arrival_uneven_steps {
+    set t {}
+    for {set i 0} {$i < 2400} {incr i} {
+        lappend t [expr {$i * 1.5e-12 + ($i % 2) * 0.4e-12}]
+    }
+    set in [::mtest::gaussian_burst $t 1.2e-9 0.3e-9 4e9]
+    set out [::mtest::gaussian_burst $t [expr {1.2e-9 + 77e-12}] 0.3e-9 4e9]
+    harness::near [measure::band_arrival $t $in $out] 77e-12 0.05e-12 "uneven steps"
+}
+
+# With the band wide open the filtered burst is the burst itself: centroid at
+# its centre and RMS duration sigma / sqrt(2) of the squared envelope.
+harness::case centroid_and_duration_wide_band {
+    lassign [measure::band_centroid $::mtest::record [::mtest::burst_at 1.7e-9] 1.5e9 6.5e9 0.5e9] centre rms
+    harness::near $centre 1.7e-9 0.01e-12 "centroid"
+    harness::near $rms [expr {0.3e-9 / sqrt(2)}] 0.5e-12 "RMS duration"
+}
+
+harness::case worst_gap_both_orders_and_signs {
+    harness::near [measure::worst_gap {10 22.5 30} {11 20 30}] 2.5 1e-12 "larger second"
+    harness::near [measure::worst_gap {22.5 10 30} {20 11 30}] 2.5 1e-12 "larger first"
+    harness::near [measure::worst_gap {10 17.5 30} {11 20 30}] 2.5 1e-12 "negative gap"
+    harness::near [measure::worst_gap {11 20 30} {10 17.5 33.5}] 3.5 1e-12 "last pair"
+    harness::fails {measure::worst_gap {1 2} {1 2 3}} "*references*" "unequal lists"
+    harness::fails {measure::worst_gap {1 x} {1 2}} "*not a number*" "garbled value"
+}
+
+harness::case arrival_bad_record_fails {
+    set t $::mtest::record
+    set in [::mtest::burst_at 1.2e-9]
+    set out [::mtest::burst_at 1.4e-9]
+    harness::fails {measure::band_arrival $t $in [lrange $out 1 end]} "*samples*" "short output"
+    harness::fails {measure::band_arrival [lreverse $t] $in $out} "*does not increase*" "reversed time"
+    set bad $out
+    lset bad 600 nan
+    harness::fails {measure::band_arrival $t $in $bad} "*not*" "nan in the output"
+    lset bad 600 1.0e-3x
+    harness::fails {measure::band_arrival $t $in $bad} "*not a number*" "text in the output"
+    set flat [lrepeat [llength $t] 0.2]
+    harness::fails {measure::band_arrival $t $in $flat} "*no energy*" "flat output"
+    harness::fails {measure::band_arrival $t $in $out 4.8e9 3.1e9} "*not a band*" "band upside down"
+    set coarse [::mtest::sweep 0 3.6e-9 30e-12]
+    harness::fails {measure::band_arrival $coarse [::mtest::gaussian_burst $coarse 1.2e-9 0.3e-9 4e9] \
+                        [::mtest::gaussian_burst $coarse 1.4e-9 0.3e-9 4e9]} "*too coarse*" "30 ps steps"
+}
+
+harness::case arrival_record_cut_through_burst_fails {
+    set t [::mtest::sweep 0 1.7e-9 3e-12]
+    set in [::mtest::gaussian_burst $t 1.2e-9 0.3e-9 4e9]
+    set out [::mtest::gaussian_burst $t 1.5e-9 0.3e-9 4e9]
+    harness::fails {measure::band_arrival $t $in $out} "*not inside the record*" "record ends 0.2 ns after the output's peak"
+}
+
+# Records as ngspice's wrdata writes them: time, v(src), time, v(outp)
+harness::case arrival_case_files {
+    set dir [file join [pwd] tests cases]
+    lassign [measure::read_table [file join $dir pulse_cut.txt] 4] time input - output
+    harness::fails {measure::band_arrival $time $input $output} "*not inside the record*" "record cut at the output's peak"
+    harness::fails {measure::read_table [file join $dir pulse_garbled.txt] 4} "*not*" "nan written for a sample"
+    harness::fails {measure::read_table [file join $dir pulse_truncated.txt] 4} "*expected 4*" "last row cut short"
+    harness::fails {measure::read_table [file join $dir pulse_missing.txt] 4} "*no table*" "missing record"
+}
+
+# ===========================================================================
 # Tables
 # ===========================================================================
 
@@ -324,4 +458,74 @@ harness::case compression_bad_input_fails {
     harness::fails {measure::compression_point {-30 -20 -10} {-20 -10 0}} "*never falls*" "linear"
     harness::fails {measure::compression_point {-10 -20 -30} {0 -10 -20}} "*does not increase*" "descending"
     harness::fails {measure::compression_point {-30 -20 -10} {-20 -10}} "*at least 3*" "short"
+}
+
+# One level through the limiter, counting the calls
+proc ::mtest::limiter_level {p} {
+    incr ::mtest::calls
+    return [lindex [::mtest::limiter [list $p]] 0]
+}
+
+proc ::mtest::limiter_p1db {} {
+    return [expr {10 * log10(0.6125 ** 2 / 100.0) + 30}]
+}
+
+harness::case compression_search_finds_limiter {
+    set ::mtest::calls 0
+    lassign [measure::compression_search ::mtest::limiter_level 0.0 -20 -60 20] inputs outputs
+    harness::near [measure::compression_point $inputs $outputs] [::mtest::limiter_p1db] 0.1 "tanh limiter from -20 dBm"
+    if {$::mtest::calls > 6} {
+        error "the search took $::mtest::calls levels, expected at most 6"
+    }
+}
+
+harness::case compression_search_steps_below_compression {
+    set ::mtest::calls 0
+    lassign [measure::compression_search ::mtest::limiter_level 0.0 8 -60 20] inputs outputs
+    harness::near [lindex $inputs 0] -12.0 1e-9 "first small-signal level"
+    harness::near [measure::compression_point $inputs $outputs] [::mtest::limiter_p1db] 0.1 "tanh limiter from 8 dBm"
+}
+
+# A limiter 6 dB harder: the figure must move by 6 dB, not 3 or 12
+proc ::mtest::harder_level {p} {
+    return [expr {[::mtest::limiter_level [expr {$p + 6.0}]] - 6.0}]
+}
+
+harness::case compression_search_follows_the_limit {
+    lassign [measure::compression_search ::mtest::harder_level 0.0 -20 -60 20] inputs outputs
+    harness::near [measure::compression_point $inputs $outputs] [expr {[::mtest::limiter_p1db] - 6.0}] 0.1 "limiter at -6 dB"
+}
+
+# A harder knee, y = x / (1 + x^4)^(1/4) on the same 1 V scale, whose 1 dB
+# point lies at x = (10^0.2 - 1)^(1/4) and is bracketed from above first.
+proc ::mtest::knee_level {p} {
+    incr ::mtest::calls
+    set x [expr {sqrt(2 * 50 * 10 ** (($p - 30) / 10.0))}]
+    set y [expr {$x / (1 + $x ** 4) ** 0.25}]
+    return [expr {10 * log10($y * $y / (2 * 50)) + 30}]
+}
+
+harness::case compression_search_hard_knee {
+    set ::mtest::calls 0
+    lassign [measure::compression_search ::mtest::knee_level 0.0 -20 -60 20] inputs outputs
+    set x [expr {(10 ** 0.2 - 1) ** 0.25}]
+    harness::near [measure::compression_point $inputs $outputs] [expr {10 * log10($x * $x / 100) + 30}] 0.1 "hard knee"
+    if {$::mtest::calls > 8} {
+        error "the search took $::mtest::calls levels, expected at most 8"
+    }
+}
+
+proc ::mtest::linear_level {p} {
+    return [expr {$p - 3.0}]
+}
+
+proc ::mtest::garbled_level {p} {
+    return "-12.5 dBm"
+}
+
+harness::case compression_search_bad_input_fails {
+    harness::fails {measure::compression_search ::mtest::linear_level -3.0 -20 -60 10} "*never falls*" "linear"
+    harness::fails {measure::compression_search ::mtest::linear_level 0.0 -20 -60 10} "*small-signal gain*" "reference 3 dB off"
+    harness::fails {measure::compression_search ::mtest::garbled_level 0.0 -20 -60 10} "*not a number*" "garbled level"
+    harness::fails {measure::compression_search ::mtest::limiter_level x -20 -60 10} "*not a number*" "garbled reference"
 }

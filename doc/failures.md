@@ -251,3 +251,18 @@ Each entry names what failed, its cause and the fix.
   brought ss with low passives to 1.97 but pushed ff_cold to 2.05 and left M2's cascode 13 mV into triode
   at ss_hot, so they were withdrawn. Listed, not mended: the trim's ratio search covers mismatch only, so at
   these crossings the S21 spread will carry the ratio error (about 0.7 dB a 10 % error over six cells).
+
+## Pulse at a working level
+
+- **Whole-record centroid at a working level.** Setting 0 read 477.0 ps against an AC delay of 400.7 ps at
+  7 mV on the first cut, and 456.1 ps against 421.5 ps on revision 2 at 3.5 mV. Cause: rectification in the
+  first stages puts a baseband tail and a slowly settling bias shift on the output, and the centroid counts
+  them as energy. Fix: the centroid of both records after the same zero-phase 3.1 to 4.8 GHz filter (401.9
+  and 423.3 ps); at tt the arrival moves 0.11 ps between 0.2 mV and 10 dB below P1dB.
+- **P1dB reference tone already compressing.** On revision 2 the -45 dBm tone sat 0.11 dB below the AC
+  gain, with P1dB at -35.3 dBm, so the old fixed -40 dBm start would have taken a compressing level as the
+  small-signal gain. Cause: the gain that revision 2 added. Fix: the first level must match the AC gain
+  within 0.1 dB or the search steps it down, starting at -50 dBm.
+- **Pulse bench time.** The revision-2 trim takes 8 to 11 minutes at a corner, against 4.6 before, so the
+  working-level bench runs about 15 minutes at tt with settings 0, 6 and 12 only; all 13 would take about
+  23. The bench time-outs were raised to match.
