@@ -266,3 +266,15 @@ Each entry names what failed, its cause and the fix.
 - **Pulse bench time.** The revision-2 trim takes 8 to 11 minutes at a corner, against 4.6 before, so the
   working-level bench runs about 15 minutes at tt with settings 0, 6 and 12 only; all 13 would take about
   23. The bench time-outs were raised to match.
+
+## Trim on mismatch
+
+- **A ratio word left the trim's window.** On five fixed-seed mismatch samples at tt the trimmed channel's
+  ratio words spread from 12 to 20, and in the fifth sample cell 4 needed 11, five codes from nominal, so
+  the trim failed as it must. Cause: I2 followed a DAC diode and a sink mirror of about 0.6 um^2 each and an
+  M3 replica of 0.25 um^2, whose mismatch moved each cell's gm2 by several percent. Fix: the DAC diode and the
+  sink mirror at l = 1.4 um with four times the area, and M3's replica as four separate units; the words now
+  lie within 14 to 19 and all five samples trim (S21 spread 0.23 to 0.50 dB, line 0.39 to 0.88 ps). The
+  longer PMOS moved the cold corner's common ratio to 1.97, its chain gain and so the common gain target
+  down by about 1 dB, and the noise figure up by about 1 dB at every corner; the ratio stays within its
+  window.
