@@ -228,6 +228,11 @@ Each entry names what failed, its cause and the fix.
   capacitance or conductance and each added it elsewhere (Cc's reactance, M3's output conductance, the legs'
   drain area); link loss at tt moved from 2.0 dB to 1.85-2.3 dB with worse flatness. Withdrawn. What remains
   is the plan's last lever, scaling the cells down with tap 6 kept (DR24), and more LNA gain.
+- **NF, attempt 4 begun: cells scaled to half (DR24).** Every cell and terminator device at half its width
+  (fingers of 1.25 um), resistors that set voltages doubled, Cc and Cg at half their area and every coil
+  doubled, by a script over the netlists. The common ratio came out at 2.30 to 2.92 and the link loss at
+  3.2 to 4.9 dB (benches apcell_ac and link_ac), so the scaled cell needs its own centring (the M3 mirror's
+  resistor ratio, the level shifts and the link sections) before a channel run can judge it. Reverted.
 - **Summing pole below budget.** With tap 6's cascode drain and the AC-coupled follower on sum the summing
   node carries about 200 fF on 150 ohm: its pole sits at 4.5 to 6.5 GHz (bench sum_op) against 7 GHz. It is
   common to every setting and leaves the spread and the delay line alone; the flatness of the trimmed
