@@ -104,7 +104,7 @@ XM3         i        vn3      n3       vss      sky130_fd_pr__nfet_01v8        w
 XR3a        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise
 XR3b        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 2
 XR3c        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 3
-XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=32    l=32                                                $ k = Cg / (Cg + Cgg) = 0.93
+XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=32    l=32                                                $ k = Cg / (Cg + Cgg) = 0.89 to 0.92 over the corners
 CWcg        i        vss                        15f                                                                                        $ Cg bottom plate estimate
 CWi         i        vss                        10f                                                                                        $ wire load estimate
 CWg         gtap     vss                        5f                                                                                         $ wire load estimate

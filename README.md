@@ -31,51 +31,59 @@ point does not move with the selected tap.
 ## 2. Results
 
 The table below holds every row of the specification and the project's rows at every corner. The figures
-come from `signoff sim signoff/tobttd.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` runs of commit
-RESULTS_COMMIT, after the production trim at each corner unless the row says otherwise. The cells, the
-terminator, the LNA, the bias block and the output stage are schematics; the taps 0 to 5 are simulated from
-their drawn and extracted layout. The whole sign-off of `.ci/run` on a clean clone of the same commit ended
-CI_VERDICT; every failure stands in `signoff/pending`. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C;
+come from the whole sign-off of `.ci/run` on a clean clone of commit c4be520 (exit 0, 1567 s after install
+on an 8-core machine), which ended SIGNOFF OPEN for `signoff/tobttd.toml`, with every failure in
+`signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`; the `signoff sim` runs made while designing
+gave the same figures. They are taken after the production trim at each corner unless the row says
+otherwise. The cells, the terminator, the LNA, the bias block and the output stage are schematics; taps 0
+to 5 are simulated from their drawn and extracted layout. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C;
 ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C.
 
 | row (bench) | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| delay line, worst distance from the line (channel) | <= 4 ps | 0.51 | 0.70 | 0.65 | 0.72 | met |
-| full scale, setting 12 less 0 (channel) | 122.4 to 165.6 ps | 140.1 | 137.7 | 140.2 | 136.8 | met |
-| group delay variation, worst setting (channel) | <= 15 % | 2.6 | 3.2 | 3.2 | 2.2 | met |
-| S21 spread over 13 settings (channel) | <= 1.5 dB | 0.41 | 0.89 | 1.06 | 0.94 | met |
-| S11, worst over band and settings (channel) | <= -10 dB | -21.1 | -16.0 | -20.8 | -20.6 | met |
-| NF at 4 GHz, setting 12, 290 K source (channel, .noise) | <= 10 dB | 12.0 | 10.9 | 12.3 | 11.1 | missed |
-| power, buffer excluded (channel) | <= 100 mW | 65.4 | | | | met |
-| pulse through every setting, distance from the line (pulse) | <= 4 ps | PULSE_INL | | | | PULSE_INL_STATUS |
-| pulse against AC group delay (pulse) | <= 4 ps | PULSE_TT | PULSE_SC | PULSE_SH | PULSE_FC | PULSE_STATUS |
-| sigma of full scale before trim, 30 samples (untrimmed) | <= 3 ps | SIGMA | | | | SIGMA_STATUS |
+| delay line, worst distance from the line (channel) | <= 4 ps | 0.53 | 0.82 | 0.70 | 0.67 | met |
+| full scale, setting 12 less 0 (channel) | 122.4 to 165.6 ps | 140.5 | 139.0 | 141.1 | 136.1 | met |
+| group delay variation, worst setting (channel) | <= 15 % | 2.6 | 2.8 | 3.2 | 2.1 | met |
+| S21 spread over 13 settings (channel) | <= 1.5 dB | 0.47 | 1.16 | 1.22 | 1.04 | met |
+| S11, worst over band and settings (channel) | <= -10 dB | -21.1 | -16.0 | -20.7 | -20.6 | met |
+| NF at 4 GHz, setting 12, 290 K source (channel, .noise) | <= 10 dB | 13.0 | 11.5 | 13.3 | 12.2 | missed |
+| power, buffer excluded (channel) | <= 100 mW | 66.4 | | | | met |
+| pulse through every setting, distance from the line (pulse) | <= 4 ps | 0.42 | | | | met |
+| pulse against AC group delay (pulse) | <= 4 ps | 2.05 | 2.56 | 2.52 | 1.52 | met |
+| sigma of full scale before trim, 30 samples (untrimmed) | <= 3 ps | 0.92 | | | | met |
 | bias start-up after a 1 us and a 100 us ramp (startup) | <= 5 us | 1.06 | 1.09 | 1.09 | 1.04 | met |
 | bias loop gain, Cx 2 to 50 pF on rref (bias_loop) | <= -3 dB | -7.7 | -7.1 | -7.6 | -7.9 | met |
-| input P1dB at 4 GHz (p1db, stretch) | >= -12 dBm | P1DB | | | | missed, stretch |
+| input P1dB at 4 GHz (p1db, stretch) | >= -12 dBm | -34.4 | | | | missed, stretch |
 
 The project's rows come from the design review's findings (doc/design_review.rst); they are printed and
 judged like the specification's.
 
 | project row (bench) | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| output stage's share of the added noise (channel) | <= 15 % | 7.2 | 7.7 | 8.8 | 5.4 | met |
-| common gm ratio at the nominal word (apcell_ac) | 1.96 to 2.04 | 2.005 | 2.005 | 2.031 | 2.023 | met |
-| state ratio r_k at the nominal word (apcell_ac) | <= 0.05 dB | 0.03 | MISS_SC | MISS_SH | 0.33 | missed |
-| trimmed S21 spread, 5 mismatch samples (channel) | <= 1.5 dB | MC_SPREAD | | | | MC_SPREAD_STATUS |
-| trimmed line, 5 mismatch samples (channel) | <= 4 ps | MC_INL | | | | MC_INL_STATUS |
+| output stage's share of the added noise (channel) | <= 15 % | 7.7 | 8.4 | 9.6 | 5.6 | met |
+| common gm ratio at the nominal word (apcell_ac) | 1.96 to 2.04 | 1.997 | 1.973 | 2.011 | 2.032 | met |
+| state ratio r_k at the nominal word (apcell_ac) | <= 0.05 dB | 0.02 | 0.06 | 0.24 | 0.34 | missed |
+| trimmed S21 spread, 5 mismatch samples (channel) | <= 1.5 dB | 0.23 to 0.50 | | | | met |
+| trimmed line, 5 mismatch samples (channel) | <= 4 ps | 0.39 to 0.88 | | | | met |
 | headroom of tap 6, follower and sink, tap 6 or tap 0 on (sum_op) | >= 0 V | 0.18 | 0.15 | 0.15 | 0.23 | met |
-| servo phase margin, words 0, 16, 31 (servo_loop) | >= 45 deg | SERVO_PM | | | | met |
-| LNA level loop phase margin, 16 codes (lna_loop) | >= 45 deg | 74.6 | 64.0 | 80.4 | 71.0 | met |
-| pulse 10 dB below input P1dB, settings 0, 6, 12 (pulse_level) | <= 4 ps | PLEVEL | | | | PLEVEL_STATUS |
-| link loss at 4 GHz (link_ac) | <= 0.5 dB | LINK | | | | missed |
+| servo phase margin, words 0, 16, 31 (servo_loop) | >= 45 deg | 60.3 | 68.4 | 71.7 | 55.0 | met |
+| servo gain margin (servo_loop) | >= 10 dB | 18.8 | 19.6 | 23.6 | 17.0 | met |
+| LNA level loop phase margin, 16 codes (lna_loop) | >= 45 deg | 74.7 | 64.1 | 80.4 | 71.1 | met |
+| LNA level loop gain margin (lna_loop) | >= 10 dB | 74.4 | 75.2 | 77.1 | 71.7 | met |
+| cell headroom, words 0 and 31 (cell_op) | >= 0 V | 0.12 | 0.09 | 0.02 | 0.17 | met |
+| pulse 10 dB below input P1dB, settings 0, 6, 12 (pulse_level) | <= 4 ps | 2.14 | | | | met |
+| link loss at 4 GHz (link_ac) | <= 0.5 dB | 2.05 | 1.59 | 3.01 | 1.45 | missed |
+| link delay variation (link_ac) | <= 4 % | 6.1 | 8.7 | 8.1 | 6.0 | missed |
+| a cell's three states at 4 GHz (apcell_ac) | <= 0.1 dB | 0.09 | 0.12 | 0.20 | 0.29 | missed |
 | LNA current gain at code 8 (lna_ac) | >= 20 dB | 17.0 | 16.7 | 14.3 | 19.3 | missed |
+| tap transconductance, extracted (tap_ac, signoff/core.toml) | 2.6 to 4.7 mS | 3.45 | 3.56 | 2.92 | 3.99 | met |
 
-The trim's gain codes were 9, 14, 13 and 5 at tt, ss_cold, ss_hot and ff_cold, and every ratio word stayed
-at 16 at the corners, which carry no mismatch. The gain target, 13.0 dB at setting 12 and 4 GHz, is the
-lowest gain that the four corners reach at gain code 14 (`make characterise`). The channel's delay at
-setting 0 is 421.5 ps at tt. The added noise at tt splits 18.6 % LNA, 74.2 % cells with their links and
-7.2 % output stage; cell 6 alone makes about a fifth of the output noise.
+The trim's gain codes were 8, 14, 12 and 3 at tt, ss_cold, ss_hot and ff_cold, and every ratio word stayed
+at 16 at the corners, which carry no mismatch; on the five mismatch samples the words moved within 14 to
+19. The gain target, 11.9 dB at setting 12 and 4 GHz, is the lowest gain that the four corners reach at
+gain code 14 (`make characterise`). The channel's delay at setting 0 is 421.5 ps at tt. The added noise at
+tt splits 14.7 % LNA, 77.6 % cells with their links and 7.7 % output stage; the last cells dominate, because
+each link loses 1.5 to 3.0 dB before the next cell adds its own noise.
 
 ## 3. Set-up and use
 
@@ -105,7 +113,13 @@ ngspice, Icarus Verilog and Yosys where the machine has none.
 
 Each block's shortest bench ran once, outside CI, at the crossings that the ranges allow (`make crossed`,
 schematic): ss at 85 C and 1.62 V with passives low, ff at 85 C and 1.62 V, ff at -40 C and 1.98 V with
-passives high, and sf and fs at 27 C and 1.8 V. CROSSED_RESULT
+passives high, and sf and fs at 27 C and 1.8 V. Every block worked there: the
+smallest headroom of a cell device was 0.02 V (ss, 85 C, passives low), the servo's phase margin at least
+54.9 degrees and the LNA loop's 73.3 degrees, the bias loop gain at most -7.4 dB, and the summing node kept
+0.10 V. One project row missed beyond the locked corners: the common gm ratio read 1.92 at ss, 85 C with
+low passives, 2.06 at ff, 85 C, 1.62 V, 2.07 at sf and 1.94 at fs, against 1.96 to 2.04 (doc/failures.md).
+The rows already pending (LNA gain, state levels, link loss and flatness, state ratio) read worst at ss,
+85 C with low passives: 12.7 dB, 0.39 dB, 3.3 dB, 8.7 % and 0.47 dB.
 
 ## 6. Repository
 

@@ -247,8 +247,8 @@ Each entry names what failed, its cause and the fix.
   hvi.5) and third-metal minimum area (met3.6) were mended in the script. The kit's MIM generator clamps a
   plate to 30 um without a word, so the script stops instead; the cell's larger MIMs will need unit forms.
 - **Common ratio at the crossed corners.** At the crossings outside CI (`make crossed`) the ratio left its
-  +/-2 % window: 1.93 at ss, 85 C, passives low; 2.09 at ff, 85 C, 1.62 V; 2.08 at sf and 1.94 at fs
-  (bench apcell_ac, schematic). The passives move M1's and M2's Vds through the level-shift resistors, and
+  +/-2 % window: 1.92 at ss, 85 C, passives low; 2.06 at ff, 85 C, 1.62 V; 2.07 at sf and 1.94 at fs
+  (bench apcell_ac, schematic, `make crossed` on commit c4be520). The passives move M1's and M2's Vds through the level-shift resistors, and
   at 0.1 to 0.15 V above Vdsat the gm of an L = 0.15 um device still follows its Vds; the skewed corners move
   the lvt PMOS feed of I1 against the regular PMOS mirror of I2. Tried: R3 and its replica built from the
   same 5.73 um strips (four in parallel, ten in series), which moved the ratio by under 1 % and was not
