@@ -141,4 +141,4 @@ The rows already pending (LNA gain, state levels, link loss and flatness, state 
 `signoff/pending` lists every row that is not met yet, with its measured figure and reason, and every part
 of the specification that is not built yet: the Verilog-A model, the registered control block and its flow,
 the cells and terminator of the drawn core, two of the planted faults and the datasheet. The noise figure
-misses by 0.9 to 2.3 dB after three recorded attempts (doc/failures.md).
+misses by 1.5 to 3.3 dB after four recorded attempts (doc/failures.md).

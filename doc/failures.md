@@ -228,11 +228,15 @@ Each entry names what failed, its cause and the fix.
   capacitance or conductance and each added it elsewhere (Cc's reactance, M3's output conductance, the legs'
   drain area); link loss at tt moved from 2.0 dB to 1.85-2.3 dB with worse flatness. Withdrawn. What remains
   is the plan's last lever, scaling the cells down with tap 6 kept (DR24), and more LNA gain.
-- **NF, attempt 4 begun: cells scaled to half (DR24).** Every cell and terminator device at half its width
-  (fingers of 1.25 um), resistors that set voltages doubled, Cc and Cg at half their area and every coil
-  doubled, by a script over the netlists. The common ratio came out at 2.30 to 2.92 and the link loss at
-  3.2 to 4.9 dB (benches apcell_ac and link_ac), so the scaled cell needs its own centring (the M3 mirror's
-  resistor ratio, the level shifts and the link sections) before a channel run can judge it. Reverted.
+- **NF, attempt 4: cells at half size (DR24).** A first pass by a script over every device of the cell came
+  out at a ratio of 2.30 to 2.92 and was dropped. The second kept the replicas and bias chains and halved
+  only the signal devices: M1 and M2 at 25 and 10 fingers, the cascodes, M3 (its degeneration as pairs of
+  the same strips), the switches with doubled level resistors, the legs, Cc; tap 6 kept M1's new size,
+  the coils doubled, and Cg was re-centred, because the taps' fixed input capacitance on the gate node
+  lowers k as Cg shrinks. The channel at ss_hot then gave 12.8 dB against 13.3 dB, but each link lost
+  about 0.3 dB more to the capacitances that do not scale (taps' inputs, wires), and the trim moved the
+  nominal channel's words to 15 to 18 because the cells' surroundings (the LNA's link, the terminator)
+  now weigh more: line 2.9 ps and S21 spread 1.36 dB at ss_hot. Withdrawn: 0.4 dB is not worth that.
 - **Summing pole below budget.** With tap 6's cascode drain and the AC-coupled follower on sum the summing
   node carries about 200 fF on 150 ohm: its pole sits at 4.5 to 6.5 GHz (bench sum_op) against 7 GHz. It is
   common to every setting and leaves the spread and the delay line alone; the flatness of the trimmed
