@@ -1,22 +1,6 @@
 * ---------------------------------------------------------------------------
 * bias.sp  constant-gm bias on the reference resistor, 16 outputs
 * ---------------------------------------------------------------------------
-* Beta multiplier, K = 8: M1 (one unit, diode) and M2 (eight units, its
-* source on the rref pin) share a gate; the PMOS pair M3/M4 forces equal
-* currents, so gm of a unit follows 1/RREF. The NMOS units run in moderate
-* inversion: gm*RREF is flat in weak (ln 8 = 2.1) and in strong inversion
-* (1.3), and the inversion level moves with temperature, so a strongly
-* inverted core drifts about 7 % over the corners; here it is 1.73, +/-3 %.
-* RREF = 4.42 kOhm gives 25 uA in the core and 50 uA an output at tt.
-* Sixteen PMOS outputs share the core's PMOS gate g, each two M4 units.
-*
-* Dominant pole: the outputs' gates (about 45 pF) and the MOS capacitor CP
-* sit on g. Capacitance on the pin shorts RREF at high frequency and lifts
-* the loop gain toward gm2/gm1; the pole brings it down first, so |T| stays
-* at its DC value (-7 to -8 dB) for up to 50 pF on the pin.
-*
-* Start-up: a power-on kick into core, ended by the running core itself; it
-* draws no current once the core runs.
 
 .subckt bias rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term
 + ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_t6 ib_sum core core_in vdd vss

@@ -1,38 +1,6 @@
 * ---------------------------------------------------------------------------
 * lna.sp  two-stage common-gate LNA with steered current output
 * ---------------------------------------------------------------------------
-* Why two stages. The Rlna node carries Mo1's gate, so one transconductor
-* reaches a current gain of about fT/f at 4 GHz whatever Rlna is. A load tuned
-* to 4 GHz (Lpk across the node, Q about 2, 300-400 ohm) lifts that by the Q,
-* but its group delay then moves by 30-60 ps over 3.1-4.8 GHz; a mirror
-* output keeps the same fT/f bound. Here a small Mo1 on the peaked node and
-* an RC node before Mo2 give the gain for about 1.5 mA more. Lpk peaks the
-* Rlna node near the top of the band, so its rising delay cancels the
-* falling delay of the RC node. Rlna in series with Lpk and Rp across the
-* node damp it in opposite senses, so its Q moves little with the poly
-* resistors' corner.
-* Min's source reaches vss only through the outside input coil, whose series
-* resistance degenerates Min's mirror: Min runs at about 1.5 mA, not
-* 48 x 50 uA. The same coil tunes out Min's input capacitance.
-*
-* Why steering. Both transconductors run at a fixed current; the gain code
-* picks how many identical cascode fingers pass their share of the signal
-* current on and how many dump it to vdd. A current DAC on Mo moved the gain
-* only 5 dB for 2.3 times the current (gm goes as about the square root of
-* the current, and Mo leaves saturation at the top); a steered share is a
-* ratio of like fingers and so the same at every corner. Steering after gm
-* adds little noise (the dumped share takes its own noise with it), and the
-* pass fingers have the width of one plain cascode, so out carries no more
-* capacitance than before.
-* Why the MSB acts on the first stage. A share linear in a 4-bit code,
-* (a + code) / (a + 15), spans 20 log((a + 15) / a) with a first step of
-* 20 log((a + 1) / a): 12 dB and steps under 1.5 dB cannot both hold. So
-* g2..g0 steer Mo2's current into out, (8 + code) of 15 units, and g3 steers
-* Mo1's current into the RB node, 16 or 7 of 16 units: the two shares
-* multiply, and the gain in dB is nearly linear in the code, code 8 near
-* the middle. Codes 0-7 pass less of the first stage, so Mo2's and RB's
-* noise weigh more there; those codes serve the fast corners, where the
-* gain is high.
 
 .subckt lna rfin out lpk g0 g1 g2 g3 ib level level_in vdd vss
 

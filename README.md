@@ -134,7 +134,7 @@ The rows already pending (LNA gain, state levels, link loss and flatness, state 
 | `bench/` | block decks, the channel's Tcl benches and the crossed-corner configuration |
 | `signoff/` | the sign-off configurations, the specification's locked limits, the pending list |
 | `tests/` | the test runner, test suites, test cases, planted faults and the logic bench |
-| `doc/` | design review findings, design failures, the tap's layout |
+| `doc/` | design review findings, design failures, design notes on the LNA and bias, the tap's layout |
 
 ## 7. Status
 
