@@ -15,7 +15,7 @@
 * ---------------------------------------------------------------------------
 Vdd    vdd  0  {vdd}
 Xbias  rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term
-+      ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_t6 ib_sum core core_in vdd 0 bias
++      ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_sum core core_in vdd 0 bias
 
 * ---------------------------------------------------------------------------
 * Pin: pad, bond wire, board node with RREF and its shunt capacitance
@@ -42,7 +42,6 @@ Xl_t2   ib_t2   ib_t2   0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 p
 Xl_t3   ib_t3   ib_t3   0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xl_t4   ib_t4   ib_t4   0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xl_t5   ib_t5   ib_t5   0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xl_t6   ib_t6   ib_t6   0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xl_sum  ib_sum  ib_sum  0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---------------------------------------------------------------------------

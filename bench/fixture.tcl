@@ -313,35 +313,54 @@ proc ::fixture::noise_block {name} {
     }
 }
 
-# Prints the largest output noise contributions as shares of the total, and
-# returns the shares of the added noise (total less source and load) taken by
-# the LNA, the cells with their links and the output stage, in percent.
-proc ::fixture::contributions {total added} {
-    variable handle
-    set shares {}
-    set blocks [dict create lna 0.0 cells 0.0 output 0.0 other 0.0]
-    foreach line [ngspice::command $handle "print all"] {
+# Noise powers {name power} of every whole device in ngspice's "print all"
+# after .noise; a device's partial sources (thermal, 1/f, ...) are left out.
+proc ::fixture::noise_powers {lines} {
+    set out {}
+    foreach line $lines {
         if {[regexp {^\s*onoise[._](\S+)\s*=\s*(\S+)\s*$} $line -> name value]
                 && ![regexp {[._](thermal|1overf|id|rd|rs|rg|igs|igd|igb|rbdb|rbpb|rbpd|rbps|rbsb|corl|spectrum)$} $name]
                 && $name ne "spectrum"} {
-            set power [expr {[measure::number $value "noise of $name"] ** 2}]
-            lappend shares [list $name [expr {100.0 * $power / ($total * $total)}]]
-            if {$name ni {rsrc rload}} {
-                dict set blocks [noise_block $name] [expr {[dict get $blocks [noise_block $name]] + $power}]
-            }
+            lappend out [list $name [expr {[measure::number $value "noise of $name"] ** 2}]]
         }
     }
-    if {[llength $shares] == 0 || $added <= 0} {
+    if {[llength $out] == 0} {
         error "fixture: .noise printed no contributions"
     }
-    foreach pair [lrange [lsort -real -decreasing -index 1 $shares] 0 11] {
-        note [format "noise share %6.2f %%  %s" [lindex $pair 1] [lindex $pair 0]]
+    return $out
+}
+
+# Shares in percent of the added noise power taken by the LNA, the cells with
+# their links, the output stage and the rest; the source and the load are
+# not added noise.
+proc ::fixture::block_shares {powers added} {
+    if {![string is double -strict $added] || $added <= 0} {
+        error "fixture: added noise power '$added' is not positive"
+    }
+    set blocks [dict create lna 0.0 cells 0.0 output 0.0 other 0.0]
+    foreach pair $powers {
+        lassign $pair name power
+        if {$name ni {rsrc rload}} {
+            set block [noise_block $name]
+            dict set blocks $block [expr {[dict get $blocks $block] + $power}]
+        }
     }
     set out {}
     dict for {block power} $blocks {
         dict set out $block [expr {100.0 * $power / $added}]
     }
     return $out
+}
+
+# Prints the largest output noise contributions as shares of the total, and
+# returns the blocks' shares of the added noise.
+proc ::fixture::contributions {total added} {
+    variable handle
+    set powers [noise_powers [ngspice::command $handle "print all"]]
+    foreach pair [lrange [lsort -real -decreasing -index 1 $powers] 0 11] {
+        note [format "noise share %6.2f %%  %s" [expr {100.0 * [lindex $pair 1] / ($total * $total)}] [lindex $pair 0]]
+    }
+    return [block_shares $powers $added]
 }
 
 # Mean power of vdd over a transient, in watts

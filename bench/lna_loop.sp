@@ -29,7 +29,7 @@ Vg2      g2   0    {vdd*bit2}
 Vg3      g3   0    {vdd*bit3}
 Rref     rref 0    4.42k
 Xbias    rref ib_lna ib_c1 nc_c2 nc_c3 nc_c4 nc_c5 nc_c6 ib_term nc_t0 nc_t1 nc_t2 nc_t3
-+        nc_t4 nc_t5 nc_t6 nc_sum core core vdd 0 bias
++        nc_t4 nc_t5 nc_sum core core vdd 0 bias
 
 * ---- 50 ohm port and LNA ----------------------------------------------------
 Rs       rfin 0    50

@@ -25,7 +25,7 @@
 Vdd     vdd   0     {vdd}
 Rref    rref  0     4.42k
 Xbias   rref  nc_lna c_ib nc_c2 nc_c3 nc_c4 nc_c5 nc_c6 t_ib nc_t0 nc_t1 nc_t2 nc_t3
-+       nc_t4 nc_t5 nc_t6 nc_sum core core vdd 0 bias
++       nc_t4 nc_t5 nc_sum core core vdd 0 bias
 Vt0     t0    0     {vdd*bit0}
 Vt1     t1    0     {vdd*bit1}
 Vt2     t2    0     {vdd*bit2}

@@ -18,7 +18,7 @@ Vdd      vdd    0      {vdd}
 Vddbuf   vddbuf 0      {vdd}
 Rref     rref   0      4.42k
 Xbias    rref   nc_lna nc_c1 nc_c2 nc_c3 nc_c4 nc_c5 nc_c6 ib_term ib_t0 ib_t1 ib_t2 ib_t3
-+        ib_t4  ib_t5  nc_t6 ib_sum core core vdd 0 bias
++        ib_t4  ib_t5  ib_sum core core vdd 0 bias
 Vsel6    sel6   0      {vdd}
 Vsel0    sel0   0      0
 

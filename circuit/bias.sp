@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
-* bias.sp  constant-gm bias on the reference resistor, 16 outputs
+* bias.sp  constant-gm bias on the reference resistor, 15 outputs
 * ---------------------------------------------------------------------------
 
 .subckt bias rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term
-+ ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_t6 ib_sum core core_in vdd vss
++ ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_sum core core_in vdd vss
 
 * ---------------------------------------------------------------------------
 * Core
@@ -62,7 +62,6 @@ XOt2   ib_t2   g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17
 XOt3   ib_t3   g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 XOt4   ib_t4   g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 XOt5   ib_t5   g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-XOt6   ib_t6   g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 XOsum  ib_sum  g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 
 * ---------------------------------------------------------------------------

@@ -24,7 +24,7 @@ Xdecode  code0 code1 code2 code3 tap0 tap1 tap2
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 err vdd vss delay_decode
 
 * ---- bias -------------------------------------------------------------------
-Xbias    rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_t6 ib_sum
+Xbias    rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_sum
 + core core vdd vss bias
 
 * ---- LNA --------------------------------------------------------------------

@@ -197,7 +197,8 @@ now covers it.
      - Tap 6 is the terminator's M1-sized transconductor (M1's size and bias,
        cascoded and switched into sum).
      - bench ``channel``: noise shares of the LNA, the cells and the output
-       stage as figures; row ``dr14_output_noise_share`` at every corner.
+       stage as figures, tested in ``tests/noise_share_test.tcl``; row
+       ``dr14_output_noise_share`` at every corner.
    * - DR15
      - The common gm ratio drifted to 1.87 at ss_cold, spreading S21 by
        2.27 dB and costing the cold chain about 7 dB.

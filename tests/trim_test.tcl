@@ -146,8 +146,9 @@ harness::case trim_known_gains_both_orders {
     harness::equal [lindex $codes 4] 19 "low gm2 fifth"
 }
 
-# Offsets of five codes need 21 and 11: mismatch never needs that, so the
-# trim fails on the first such cell, in either order.
+# Offsets of five codes need 21 and 11, outside the four-code window that the
+# cells' mismatch is sized for, so the trim fails on the first such cell, in
+# either order.
 harness::case trim_word_beyond_window_fails_both_orders {
     ::synth::reset [lrepeat 6 24e-3] {5 0 0 0 -5 0}
     harness::fails {trim::run ::synth::measure ::synth::apply $constants} "*cell 1 lands on 21*" "low gm2 first"

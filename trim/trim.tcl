@@ -17,7 +17,8 @@
 # cell off the all-pass point. So the trim fails when the corner's mean r_k
 # lies beyond the share of the S21 spread limit that six cells may take
 # (1.5 dB / 6), since no per-cell code can mend that, and when a word ends
-# more than four codes from nominal, which mismatch alone never needs.
+# more than four codes from nominal, a window that the cells' mismatch is
+# sized to stay inside.
 # A ratio between two taps would hold the next node's 1/gm2 as well, which
 # carries one cell's error into its neighbours, so it is not used.
 # Gain step: the LNA gain code that puts |S21(setting 12, 4 GHz)| at the target.

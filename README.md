@@ -18,7 +18,7 @@ cells' ratios against mismatch and sets the channel gain at every corner.
      |gate      |gate                |gate                       |  (M1-sized, the delay tap)
    tap 0      tap 1       ...      tap 5                         |
      +----------+---------- SUM (RLsum) -------------------------+--C--> source follower --> RFOUT
- bias: constant-gm core (K = 8) on the external RREF, start-up, 16 mirrored 50 uA outputs
+ bias: constant-gm core (K = 8) on the external RREF, start-up, 15 mirrored 50 uA outputs
  logic: code[3:0], tap[2:0] --> delay_decode --> d12[5:0], d24[5:0], sel[6:0]
 ```
 

@@ -39,9 +39,9 @@ rref pin) share a gate, and the PMOS pair M3 and M4 forces equal currents, so th
 1/RREF. The NMOS units run in moderate inversion. gm*RREF is flat in weak inversion (ln 8 = 2.1) and in
 strong inversion (1.3), and the inversion level moves with temperature, so a strongly inverted core drifts
 about 7 % over the corners; here it is 1.73, +/-3 %. RREF = 4.42 kOhm gives 25 uA in the core and 50 uA an
-output at tt. Sixteen PMOS outputs share the core's PMOS gate g, each two M4 units.
+output at tt. Fifteen PMOS outputs share the core's PMOS gate g, each two M4 units.
 
-The outputs' gates (about 45 pF) and the MOS capacitor CP sit on g and make the dominant pole. Capacitance on
+The outputs' gates (about 42 pF) and the MOS capacitor CP sit on g and make the dominant pole. Capacitance on
 the pin shorts RREF at high frequency and lifts the loop gain toward gm2/gm1; the pole brings it down first,
 so |T| stays at its DC value (-7 to -8 dB) for up to 50 pF on the pin (bench bias_loop).
 
