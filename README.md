@@ -31,7 +31,7 @@ point does not move with the selected tap.
 ## 2. Results
 
 The table below holds every row of the specification and the project's rows at every corner. The figures
-come from the whole sign-off of `.ci/run` on a clean clone of commit c4be520 (exit 0, 1567 s after install
+come from the whole sign-off of `.ci/run` on a clean clone of commit 68fd042 (exit 0, 1565 s after install
 on an 8-core machine), which ended SIGNOFF OPEN for `signoff/tobttd.toml`, with every failure in
 `signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`; the `signoff sim` runs made while designing
 gave the same figures. They are taken after the production trim at each corner unless the row says
@@ -51,8 +51,8 @@ ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C.
 | pulse through every setting, distance from the line (pulse) | <= 4 ps | 0.42 | | | | met |
 | pulse against AC group delay (pulse) | <= 4 ps | 2.05 | 2.56 | 2.52 | 1.52 | met |
 | sigma of full scale before trim, 30 samples (untrimmed) | <= 3 ps | 0.92 | | | | met |
-| bias start-up after a 1 us and a 100 us ramp (startup) | <= 5 us | 1.06 | 1.09 | 1.09 | 1.04 | met |
-| bias loop gain, Cx 2 to 50 pF on rref (bias_loop) | <= -3 dB | -7.7 | -7.1 | -7.6 | -7.9 | met |
+| bias start-up after a 1 us and a 100 us ramp (startup) | <= 5 us | 0.94 | 0.99 | 0.97 | 0.92 | met |
+| bias loop gain, Cx 2 to 50 pF on rref (bias_loop) | <= -3 dB | -7.5 | -6.9 | -7.4 | -7.6 | met |
 | input P1dB at 4 GHz (p1db, stretch) | >= -12 dBm | -34.4 | | | | missed, stretch |
 
 The project's rows come from the design review's findings (doc/design_review.rst); they are printed and
@@ -63,8 +63,8 @@ judged like the specification's.
 | output stage's share of the added noise (channel) | <= 15 % | 7.7 | 8.4 | 9.6 | 5.6 | met |
 | common gm ratio at the nominal word (apcell_ac) | 1.96 to 2.04 | 1.997 | 1.973 | 2.011 | 2.032 | met |
 | state ratio r_k at the nominal word (apcell_ac) | <= 0.05 dB | 0.02 | 0.06 | 0.24 | 0.34 | missed |
-| trimmed S21 spread, 5 mismatch samples (channel) | <= 1.5 dB | 0.23 to 0.50 | | | | met |
-| trimmed line, 5 mismatch samples (channel) | <= 4 ps | 0.39 to 0.88 | | | | met |
+| trimmed S21 spread, 5 mismatch samples (channel) | <= 1.5 dB | 0.29 to 0.68 | | | | met |
+| trimmed line, 5 mismatch samples (channel) | <= 4 ps | 0.64 to 1.06 | | | | met |
 | headroom of tap 6, follower and sink, tap 6 or tap 0 on (sum_op) | >= 0 V | 0.18 | 0.15 | 0.15 | 0.23 | met |
 | servo phase margin, words 0, 16, 31 (servo_loop) | >= 45 deg | 60.3 | 68.4 | 71.7 | 55.0 | met |
 | servo gain margin (servo_loop) | >= 10 dB | 18.8 | 19.6 | 23.6 | 17.0 | met |
@@ -80,7 +80,7 @@ judged like the specification's.
 
 The trim's gain codes were 8, 14, 12 and 3 at tt, ss_cold, ss_hot and ff_cold, and every ratio word stayed
 at 16 at the corners, which carry no mismatch; on the five mismatch samples the words moved within 14 to
-19. The gain target, 11.9 dB at setting 12 and 4 GHz, is the lowest gain that the four corners reach at
+18. The gain target, 11.9 dB at setting 12 and 4 GHz, is the lowest gain that the four corners reach at
 gain code 14 (`make characterise`). The channel's delay at setting 0 is 421.5 ps at tt. The added noise at
 tt splits 14.7 % LNA, 77.6 % cells with their links and 7.7 % output stage; the last cells dominate, because
 each link loses 1.5 to 3.0 dB before the next cell adds its own noise.

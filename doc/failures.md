@@ -283,7 +283,9 @@ Each entry names what failed, its cause and the fix.
   the trim failed as it must. Cause: I2 followed a DAC diode and a sink mirror of about 0.6 um^2 each and an
   M3 replica of 0.25 um^2, whose mismatch moved each cell's gm2 by several percent. Fix: the DAC diode and the
   sink mirror at l = 1.4 um with four times the area, and M3's replica as four separate units; the words now
-  lie within 14 to 19 and all five samples trim (S21 spread 0.23 to 0.50 dB, line 0.39 to 0.88 ps). The
+  lie within 14 to 19 and all five samples trim (S21 spread 0.23 to 0.50 dB, line 0.39 to 0.88 ps, channel
+  bench on commit 6a65469; the CI run of 68fd042, whose bias block lost an output and so draws other samples,
+  gives words of 14 to 18, 0.29 to 0.68 dB and 0.64 to 1.06 ps). The
   longer PMOS moved the cold corner's common ratio to 1.97, its chain gain and so the common gain target
   down by about 1 dB, and the noise figure up by about 1 dB at every corner; the ratio stays within its
   window.
