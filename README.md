@@ -33,8 +33,7 @@ point does not move with the selected tap.
 The table below holds every row of the specification and the project's rows at every corner. The figures
 come from the whole sign-off of `.ci/run` on a clean clone of commit 68fd042 (exit 0, 1565 s after install
 on an 8-core machine), which ended SIGNOFF OPEN for `signoff/tobttd.toml`, with every failure in
-`signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`; the `signoff sim` runs made while designing
-gave the same figures. They are taken after the production trim at each corner unless the row says
+`signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`. They are taken after the production trim at each corner unless the row says
 otherwise. The cells, the terminator, the LNA, the bias block and the output stage are schematics; taps 0
 to 5 are simulated from their drawn and extracted layout. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C;
 ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C.
