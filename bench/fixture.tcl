@@ -17,7 +17,6 @@ namespace eval ::fixture {
     variable band_start  3.0e9
     variable band_stop   4.9e9
     variable band_points 191
-    variable trim_points 18
     variable handle {}
     variable dir {}
     variable vdd 1.8
@@ -88,8 +87,9 @@ proc ::fixture::kit_cells_defined {decode netlist} {
     }
 }
 
-# source: the element line of the RF source between node src and ground
-proc ::fixture::write_deck {path source} {
+# source: the element line of the RF source between node src and ground;
+# nodesets: {node volts ...} for .nodeset lines (loop_start)
+proc ::fixture::write_deck {path source {nodesets {}}} {
     variable root
     variable rref
     variable pad_l
@@ -133,7 +133,11 @@ proc ::fixture::write_deck {path source} {
         lappend lines [format "Rp_%-6s n_%-6s p_%-6s %g" $pin $pin $pin $pin_ohm]
         lappend nodes p_$pin
     }
-    lappend lines "" "Xchannel rfin rfout rref vdd vddbuf 0 [join $nodes] channel" "" ".end"
+    lappend lines "" "Xchannel rfin rfout rref vdd vddbuf 0 [join $nodes] channel" ""
+    dict for {node volts} $nodesets {
+        lappend lines [format ".nodeset v(%s)=%.6g" $node $volts]
+    }
+    lappend lines ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -153,6 +157,16 @@ proc ::fixture::start {source} {
     file copy -force $kit [file join $dir .spiceinit]
     set deck [file join $dir channel_bench.sp]
     write_deck $deck $source
+    open_deck $deck
+    set nodesets [loop_start]
+    stop
+    write_deck $deck $source $nodesets
+    return [open_deck $deck]
+}
+
+proc ::fixture::open_deck {deck} {
+    variable handle
+    variable dir
     set here [pwd]
     cd $dir
     set status [catch {ngspice::open_deck $deck [file join $dir ngspice.log]} result]
@@ -162,6 +176,25 @@ proc ::fixture::start {source} {
     }
     set handle $result
     return $handle
+}
+
+# The cells' dout servos and the LNA's level loop are integrators, and the
+# bias core has a start-up state: from SPICE's junction start Newton's method
+# finds none of them, and every operating point fell back to gmin stepping,
+# about 300 iterations. Their levels in a first operating point at the
+# nominal words are returned as a dict {node volts}, which the deck gives
+# every later operating point as .nodeset: a start for Newton only, which it
+# leaves to converge (about 52 iterations).
+proc ::fixture::loop_start {} {
+    variable handle
+    apply [dict create ratio [lrepeat 6 $::trim::ratio_nominal] gain $::trim::gain_nominal]
+    ngspice::command $handle "op"
+    set out {}
+    foreach node {sv1 sv2 sv3 sv4 sv5 sv6 level core} {
+        dict set out xchannel.$node [value "v(xchannel.$node)"]
+    }
+    ngspice::command $handle "destroy all"
+    return $out
 }
 
 proc ::fixture::stop {} {
@@ -237,26 +270,24 @@ proc ::fixture::sweep {points start stop} {
                 s11 [list [lindex $table 4] [lindex $table 5]]]
 }
 
-# |S21| at the requested band frequencies, for the trim
+# |S21| at the requested band frequencies, for the trim: a sweep of those
+# frequencies alone (one, or two as the band's ends), since each of the
+# trim's hundred-odd sweeps costs an operating point and its points.
 proc ::fixture::amplitudes {setting tap frequencies} {
-    variable band_points
-    variable trim_points
+    set count [llength $frequencies]
+    if {$count < 1 || $count > 2} {
+        error "fixture: the trim asks for [llength $frequencies] frequencies; one or two are swept"
+    }
     select $setting $tap
-    set data [sweep $trim_points 3.1e9 4.8e9]
+    set data [sweep $count [lindex $frequencies 0] [lindex $frequencies end]]
     set freq [dict get $data freq]
     lassign [dict get $data s21] re im
     set out {}
-    foreach f $frequencies {
-        set index -1
-        for {set i 0} {$i < [llength $freq]} {incr i} {
-            if {abs([lindex $freq $i] - $f) < 1e3} {
-                set index $i
-            }
+    foreach f $frequencies got $freq x $re y $im {
+        if {abs($got - $f) > 1e3} {
+            error "fixture: the sweep gave [format %g $got] Hz for [format %g $f] Hz"
         }
-        if {$index < 0} {
-            error "fixture: $f Hz is not on the trim's grid"
-        }
-        lappend out [expr {hypot([lindex $re $index], [lindex $im $index])}]
+        lappend out [expr {hypot($x, $y)}]
     }
     return $out
 }

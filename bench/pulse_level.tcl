@@ -10,11 +10,8 @@ source [file join [file dirname [info script]] p1db.tcl]
 namespace eval ::pulse_level {
     variable backoff_db 10.0
 
-    # Settings 0, 6 and 12 hold the ends and the middle of the line. At tt
-    # the trim takes about 11 minutes and each setting under one, so all 13
-    # would bring the bench to about 23 minutes. The small-signal pulse bench
-    # runs every setting.
-    variable settings {0 6 12}
+    # Every setting, as in the small-signal pulse bench.
+    variable settings {0 1 2 3 4 5 6 7 8 9 10 11 12}
 }
 
 proc main {} {

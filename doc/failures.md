@@ -277,6 +277,16 @@ Each entry names what failed, its cause and the fix.
 - **Pulse bench time.** The revision-2 trim takes 8 to 11 minutes at a corner, against 4.6 before, so the
   working-level bench runs about 15 minutes at tt with settings 0, 6 and 12 only; all 13 would take about
   23. The bench time-outs were raised to match.
+- **CI over its 30 minutes.** The clean-clone run of commit 7525e6f took 2556 s after install; its spec
+  group alone took 2274 s, with the pulse bench at 25 minutes a corner and the channel bench at 13.
+  Cause: every operating point of the channel fell back to gmin stepping (about 300 Newton iterations,
+  3 s), because SPICE's junction start finds neither the cells' dout servos, the LNA's level loop nor
+  the bias core's state, and each trimmed run takes about 120 operating points (the trim's sweeps, then
+  one a setting). Fix: the benches' fixture runs one operating point at the nominal words and gives
+  those eight nodes' levels to every later one as .nodeset, a start that Newton then leaves (about 52
+  iterations); the trim sweeps only the frequencies it reads. The channel figures at tt came out the
+  same to five digits (channel bench, extracted); a trim sweep fell from 4.8 s to 1.4 s. The
+  working-level pulse now runs all 13 settings.
 
 ## Trim on mismatch
 
