@@ -270,24 +270,32 @@ proc ::fixture::sweep {points start stop} {
                 s11 [list [lindex $table 4] [lindex $table 5]]]
 }
 
-# |S21| at the requested band frequencies, for the trim: a sweep of those
-# frequencies alone (one, or two as the band's ends), since each of the
-# trim's hundred-odd sweeps costs an operating point and its points.
+# |S21| at the requested band frequencies, for the trim. Each of the trim's
+# hundred-odd sweeps costs an operating point and its points, so it sweeps
+# the one frequency asked, or the band's two ends with the midpoint between
+# (ngspice's linear sweep of two points gives one).
 proc ::fixture::amplitudes {setting tap frequencies} {
     set count [llength $frequencies]
     if {$count < 1 || $count > 2} {
-        error "fixture: the trim asks for [llength $frequencies] frequencies; one or two are swept"
+        error "fixture: the trim asks for $count frequencies; one or two are swept"
     }
     select $setting $tap
-    set data [sweep $count [lindex $frequencies 0] [lindex $frequencies end]]
+    set points [expr {$count == 1 ? 1 : 3}]
+    set data [sweep $points [lindex $frequencies 0] [lindex $frequencies end]]
     set freq [dict get $data freq]
     lassign [dict get $data s21] re im
     set out {}
-    foreach f $frequencies got $freq x $re y $im {
-        if {abs($got - $f) > 1e3} {
-            error "fixture: the sweep gave [format %g $got] Hz for [format %g $f] Hz"
+    foreach f $frequencies {
+        set index -1
+        for {set i 0} {$i < $points} {incr i} {
+            if {abs([lindex $freq $i] - $f) < 1e3} {
+                set index $i
+            }
         }
-        lappend out [expr {hypot($x, $y)}]
+        if {$index < 0} {
+            error "fixture: [format %g $f] Hz is not on the trim's sweep"
+        }
+        lappend out [expr {hypot([lindex $re $index], [lindex $im $index])}]
     }
     return $out
 }

@@ -284,7 +284,8 @@ Each entry names what failed, its cause and the fix.
   the bias core's state, and each trimmed run takes about 120 operating points (the trim's sweeps, then
   one a setting). Fix: the benches' fixture runs one operating point at the nominal words and gives
   those eight nodes' levels to every later one as .nodeset, a start that Newton then leaves (about 52
-  iterations); the trim sweeps only the frequencies it reads. The channel figures at tt came out the
+  iterations); the trim sweeps only the frequencies it reads (a first version swept two points, which
+  ngspice's linear sweep turns into one, and every trimmed bench stopped in CI). The channel figures at tt came out the
   same to five digits (channel bench, extracted); a trim sweep fell from 4.8 s to 1.4 s. The
   working-level pulse now runs all 13 settings.
 
