@@ -146,7 +146,9 @@ proc ::fixture::write_deck {path source {nodesets {}}} {
 # ngspice reads .spiceinit from its working folder: the run folder gets the
 # kit's own init lines (libs.tech/ngspice/spinit), which the plain decks'
 # runs use too, so both kinds of bench parse the models alike.
-proc ::fixture::start {source} {
+# loops: 1 to start every operating point from loop_start's levels, which
+# pays for its extra operating point and deck load after about four more
+proc ::fixture::start {source {loops 1}} {
     variable handle
     variable dir
     environment
@@ -157,6 +159,9 @@ proc ::fixture::start {source} {
     file copy -force $kit [file join $dir .spiceinit]
     set deck [file join $dir channel_bench.sp]
     write_deck $deck $source
+    if {!$loops} {
+        return [open_deck $deck]
+    }
     open_deck $deck
     set nodesets [loop_start]
     stop
@@ -323,6 +328,15 @@ proc ::fixture::setting_figures {setting} {
                 flatness [measure::flatness_pct [measure::in_band $freq $delay 3.1e9 4.8e9]] \
                 s11_max [lindex [lsort -real [measure::in_band $freq $s11 3.1e9 4.8e9]] end] \
                 delays [measure::in_band $freq $delay 3.1e9 4.8e9]]
+}
+
+# Group delay at 4 GHz of one setting on the delay tap, in seconds: three
+# points 10 MHz apart give the central difference of the band sweep
+proc ::fixture::delay_4g {setting} {
+    select $setting 6
+    set data [sweep 3 3.99e9 4.01e9]
+    lassign [dict get $data s21] re im
+    return [lindex [measure::group_delay [dict get $data freq] $re $im] 1]
 }
 
 # Noise figure at 4 GHz, referred to a 290 K source; the load's own noise is

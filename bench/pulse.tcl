@@ -59,23 +59,13 @@ proc ::pulse::delay {setting} {
                 [measure::pulse_delay $time $input $output]]
 }
 
-# AC group delay at 4 GHz, in seconds. Three points 10 MHz apart give the
-# same central difference at 4 GHz as the channel bench's band sweep, and
-# take less time.
-proc ::pulse::ac_delay {setting} {
-    fixture::select $setting 6
-    set data [fixture::sweep 3 3.99e9 4.01e9]
-    lassign [dict get $data s21] re im
-    return [lindex [measure::group_delay [dict get $data freq] $re $im] 1]
-}
-
 # Pulse arrival and AC group delay at 4 GHz of each setting, in ps.
 # Returns {arrivals ac_delays}.
 proc ::pulse::settings {settings} {
     set arrivals {}
     set delays {}
     foreach setting $settings {
-        set ac [expr {[pulse::ac_delay $setting] * 1e12}]
+        set ac [expr {[fixture::delay_4g $setting] * 1e12}]
         lassign [pulse::delay $setting] arrival centroid
         lappend arrivals [expr {$arrival * 1e12}]
         lappend delays $ac

@@ -10,8 +10,10 @@ source [file join [file dirname [info script]] p1db.tcl]
 namespace eval ::pulse_level {
     variable backoff_db 10.0
 
-    # Every setting, as in the small-signal pulse bench.
-    variable settings {0 1 2 3 4 5 6 7 8 9 10 11 12}
+    # The line's ends and middle: the small-signal pulse bench runs every
+    # setting at every corner, and all 13 here would add about 8 minutes to
+    # the longest run of CI.
+    variable settings {0 6 12}
 }
 
 proc main {} {

@@ -78,7 +78,7 @@ judged like the specification's. The last three hold each drawn leaf alone.
 | LNA headroom over every gain code (lna_op) | >= 0 V | 0.26 | 0.21 | 0.21 | 0.28 | schematic | met |
 | M1's gate phase against node i, 3.1 GHz (apcell_ac) | <= 2 deg | 0.32 | 0.28 | 0.31 | 0.33 | extracted | met |
 | M1's gate phase against node i, 4.8 GHz (apcell_ac) | <= 2 deg | 0.32 | 0.28 | 0.33 | 0.30 | extracted | met |
-| pulse 10 dB below input P1dB, all 13 settings (pulse_level) | <= 4 ps | 3.40 |  |  |  | mixed | met |
+| pulse 10 dB below input P1dB, settings 0, 6, 12 (pulse_level) | <= 4 ps | 3.40 |  |  |  | mixed | met |
 | link loss at 4 GHz (link_ac) | <= 0.5 dB | 2.84 | 2.31 | 3.91 | 2.09 | extracted | missed |
 | link delay variation (link_ac) | <= 4 % | 9.1 | 12.1 | 11.0 | 9.3 | extracted | missed |
 | a cell's three states at 4 GHz (apcell_ac) | <= 0.1 dB | 0.04 | 0.10 | 0.21 | 0.31 | extracted | missed |

@@ -286,8 +286,12 @@ Each entry names what failed, its cause and the fix.
   those eight nodes' levels to every later one as .nodeset, a start that Newton then leaves (about 52
   iterations); the trim sweeps only the frequencies it reads (a first version swept two points, which
   ngspice's linear sweep turns into one, and every trimmed bench stopped in CI). The channel figures at tt came out the
-  same to five digits (channel bench, extracted); a trim sweep fell from 4.8 s to 1.4 s. The
-  working-level pulse now runs all 13 settings.
+  same to five digits (channel bench, extracted); a trim sweep fell from 4.8 s to 1.4 s. The next
+  clean-clone run (commit 4c89214) took 1803 s, with a working-level pulse of all 13 settings that started
+  late and ran 16 minutes. Fix: the working-level pulse keeps settings 0, 6 and 12, the rows that run
+  longest (the working-level pulse, the mismatch samples) come first among the project's rows, since
+  signoff starts the runs in the order of the rows, and the untrimmed samples read each delay from a
+  three-point sweep without the first operating point.
 
 ## Trim on mismatch
 
