@@ -6,7 +6,7 @@ CONFIG  ?= signoff/tobttd.toml
 BENCH   ?= channel
 CORNER  ?= tt
 
-LOGIC_NETLIST = build/logic/delay_decode.sp
+LOGIC_NETLIST = build/logic/tobttd_ctrl.sp
 LAYOUT_CELLS  = tap apcell term
 ANNOTATED     = apcell term
 LAYOUT_GDS    = $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -21,10 +21,10 @@ build: logic layout annotate
 # ---- logic ----
 logic: $(LOGIC_NETLIST)
 
-$(LOGIC_NETLIST): rtl/delay_decode.sv flow/decode_synth.tcl flow/decode_netlist.tcl
+$(LOGIC_NETLIST): rtl/delay_decode.sv rtl/tobttd_ctrl.sv flow/ctrl_synth.tcl flow/ctrl_netlist.tcl flow/latch_map.v
 	mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c flow/decode_synth.tcl
-	tclsh flow/decode_netlist.tcl
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c flow/ctrl_synth.tcl
+	tclsh flow/ctrl_netlist.tcl
 
 # ---- layout ----
 # One Magic run draws every leaf; the generator cells it saves under

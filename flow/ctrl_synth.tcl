@@ -1,13 +1,13 @@
 # ---------------------------------------------------------------------------
-# decode_synth.tcl  delay_decode synthesis to sky130_fd_sc_hd cells
+# ctrl_synth.tcl  tobttd_ctrl synthesis to sky130_fd_sc_hd cells
 # ---------------------------------------------------------------------------
-# Run from the repository root: yosys -c flow/decode_synth.tcl
+# Run from the repository root: yosys -c flow/ctrl_synth.tcl
 # Writes, under build/logic:
 #   kit_cells_bb.v            blackbox cells, ports in the kit's .subckt order
-#   delay_decode_mapped.v     the mapped netlist, named connections
-#   delay_decode_raw.sp       write_spice output, positional, supplies open
-# flow/decode_netlist.tcl then checks the raw netlist against the kit and
-# writes build/logic/delay_decode.sp.
+#   tobttd_ctrl_mapped.v      the mapped netlist, named connections
+#   tobttd_ctrl_raw.sp        write_spice output, positional, supplies open
+# flow/ctrl_netlist.tcl then checks the raw netlist against the kit and
+# writes build/logic/tobttd_ctrl.sp.
 
 yosys -import
 
@@ -77,11 +77,23 @@ close $blackbox
 # ---------------------------------------------------------------------------
 # Synthesis
 # ---------------------------------------------------------------------------
-read_slang rtl/delay_decode.sv
-synth -top delay_decode -flatten
+# read_verilog rather than read_slang: slang's latches come out with the reset
+# muxed into D, which races the gate when rst_n rises. This front end gives
+# $_DLATCH_PN0_, the kit's dlrtp, as the OpenROAD flow reads it too.
+read_verilog -sv rtl/delay_decode.sv rtl/tobttd_ctrl.sv
+synth -top tobttd_ctrl -flatten
+techmap -map flow/latch_map.v
 # low-power cells need supplies of their own: kept out
 abc -liberty $liberty -dont_use *lpflow*
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+
+# The trim words are wires from pin to DAC in the channel netlist, so their
+# ports leave the SPICE build.
+foreach port {r1 r2 r3 r4 r5 r6 g r1_dac r2_dac r3_dac r4_dac r5_dac r6_dac g_dac} {
+    delete -port tobttd_ctrl/$port
+}
+splitnets
+yosys rename -hide w:* c:*
 opt_clean -purge
 yosys rename -enumerate -pattern gate_% c:*
 yosys rename -enumerate -pattern net_% w:*
@@ -90,8 +102,8 @@ yosys rename -enumerate -pattern net_% w:*
 # Check and write
 # ---------------------------------------------------------------------------
 read_verilog -lib $out/kit_cells_bb.v
-hierarchy -check -top delay_decode
+hierarchy -check -top tobttd_ctrl
 check -assert
 stat -liberty $liberty
-write_verilog -noattr $out/delay_decode_mapped.v
-write_spice -inames -neg vss -pos vdd $out/delay_decode_raw.sp
+write_verilog -noattr $out/tobttd_ctrl_mapped.v
+write_spice -inames -neg vss -pos vdd $out/tobttd_ctrl_raw.sp
