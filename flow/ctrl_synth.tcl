@@ -4,6 +4,7 @@
 # Run from the repository root: yosys -c flow/ctrl_synth.tcl
 # Writes, under build/logic:
 #   kit_cells_bb.v            blackbox cells, ports in the kit's .subckt order
+#   tobttd_ctrl_gates.v       the mapped block with its trim ports, for Icarus
 #   tobttd_ctrl_mapped.v      the mapped netlist, named connections
 #   tobttd_ctrl_raw.sp        write_spice output, positional, supplies open
 # flow/ctrl_netlist.tcl then checks the raw netlist against the kit and
@@ -86,6 +87,9 @@ techmap -map flow/latch_map.v
 # low-power cells need supplies of their own: kept out
 abc -liberty $liberty -dont_use *lpflow*
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+
+# the whole block, trim words included, for the gate-level logic bench
+write_verilog -noattr $out/tobttd_ctrl_gates.v
 
 # The trim words are wires from pin to DAC in the channel netlist, so their
 # ports leave the SPICE build.
