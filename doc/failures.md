@@ -355,3 +355,23 @@ Each entry names what failed, its cause and the fix.
   so that tap 6's gate takes more of its node (k about 0.94, 0.2 dB more signal over tap 6's own noise),
   and the link at 3.35 nH: 3.86 ps and 14.8 %, each within its limit by a small margin (CI run of
   commit 7525e6f).
+
+## Control block
+
+- **Reset muxed into the latch data.** Read through read_slang, the setting and tap latches came out as
+  plain latches whose gate was load or not rst_n and whose data was code gated by rst_n, so rst_n rising
+  would race the gate. Fix: the synthesis reads the RTL with read_verilog, which keeps the asynchronous
+  reset and maps to the kit's dlrtp; the OpenROAD flow uses the same front end and the same latch map.
+- **Aliased nets in the mapped netlist.** Once the internal names were hidden, buses that held one bit of
+  a port kept an assign (net_1[0] = tap[0]), which the SPICE writer refuses. Fix: splitnets before the
+  names are hidden, so that opt_clean removes every alias.
+- **Unknown outputs reported on known values.** Inside an automatic task, Icarus 13 returned the wrong
+  branch for $isunknown on a concatenation, and 30 checks failed with every output known. Fix: the bench
+  tests for x and z by an XOR reduction compared with 1'bx.
+- **Flow without its slow and fast Liberty.** The stock sky130hd platform holds only the typical Liberty,
+  and synthesis stopped on the slow corner's file. Fix: SLOW_LIB_FILES and FAST_LIB_FILES name the kit's
+  ss_100C_1v60 and ff_n40C_1v95 views.
+- **Trim feedthroughs given half a cycle.** With every input timed from load's falling edge and every
+  output from its rising edge, the DAC words had 2 ns from pin to pin and set the worst setup slack
+  (1.60 ns). Fix: the DAC outputs are timed from the falling edge too, a whole cycle, as a static word
+  can be; worst setup slack 5.78 ns on a latch input.
