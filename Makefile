@@ -6,7 +6,7 @@ CONFIG  ?= signoff/tobttd.toml
 BENCH   ?= channel
 CORNER  ?= tt
 
-LOGIC_NETLIST = build/logic/tobttd_ctrl.sp
+LOGIC_NETLIST = build/logic/delay_decode.sp build/logic/tobttd_ctrl.sp
 LAYOUT_CELLS  = tap apcell term
 ANNOTATED     = apcell term
 LAYOUT_GDS    = $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -21,9 +21,16 @@ build: logic layout annotate
 # ---- logic ----
 logic: $(LOGIC_NETLIST)
 
-$(LOGIC_NETLIST): rtl/delay_decode.sv rtl/tobttd_ctrl.sv flow/ctrl_synth.tcl flow/ctrl_netlist.tcl flow/latch_map.v
+build/logic/delay_decode.sp: rtl/delay_decode.sv flow/decode_synth.tcl flow/decode_netlist.tcl
 	mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c flow/ctrl_synth.tcl
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c flow/decode_synth.tcl
+	tclsh flow/decode_netlist.tcl
+
+# The channel still instances the bare decode: with the kit's latches in its
+# netlist, ngspice's .noise gives a wrong gain (Design failures, Control block).
+build/logic/tobttd_ctrl.sp: rtl/delay_decode.sv rtl/tobttd_ctrl.sv flow/ctrl_synth.tcl flow/ctrl_netlist.tcl flow/latch_map.v | build/logic/delay_decode.sp
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys_ctrl.log -c flow/ctrl_synth.tcl
 	tclsh flow/ctrl_netlist.tcl
 
 # ---- layout ----

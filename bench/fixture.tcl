@@ -4,8 +4,7 @@
 # The channel sits between a 50 ohm source and a 50 ohm load behind an
 # off-chip DC block. The reference resistor reaches rref through a pad model.
 # Every static pin is driven from its own source through 1 kohm, so that the
-# trim can move one pin with an alter. load and rst_n are held high, so the
-# control block's latches pass the setting and tap.
+# trim can move one pin with an alter.
 
 namespace eval ::fixture {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -36,7 +35,7 @@ source [file join $::fixture::root trim constants.tcl]
 # ===========================================================================
 
 proc ::fixture::pins {} {
-    set out {code0 code1 code2 code3 tap0 tap1 tap2 load rst_n g0 g1 g2 g3}
+    set out {code0 code1 code2 code3 tap0 tap1 tap2 g0 g1 g2 g3}
     for {set k 1} {$k <= 6} {incr k} {
         for {set b 0} {$b < 5} {incr b} {
             lappend out r${k}_$b
@@ -72,10 +71,10 @@ proc ::fixture::environment {} {
     set temp [measure::number $::env(SIGNOFF_TEMP) "SIGNOFF_TEMP"]
 }
 
-# Every kit cell that the control netlist instances must be defined in the
+# Every kit cell that the decode netlist instances must be defined in the
 # cells that signoff supplies (the bench's cell list).
-proc ::fixture::kit_cells_defined {control netlist} {
-    set channel [open $control r]
+proc ::fixture::kit_cells_defined {decode netlist} {
+    set channel [open $decode r]
     set used [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} [read $channel]]]
     close $channel
     set channel [open $netlist r]
@@ -83,7 +82,7 @@ proc ::fixture::kit_cells_defined {control netlist} {
     close $channel
     foreach cell $used {
         if {![regexp -nocase "(?n)^\\.subckt\\s+$cell\\s" $text]} {
-            error "fixture: $cell of the control netlist is not among the bench's cells"
+            error "fixture: $cell of the decode netlist is not among the bench's cells"
         }
     }
 }
@@ -99,17 +98,17 @@ proc ::fixture::write_deck {path source {nodesets {}}} {
     variable pin_ohm
     variable dc_block
     variable vdd
-    set control [file join $root build logic tobttd_ctrl.sp]
-    foreach file [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $control [file join $root circuit channel.sp]] {
+    set decode [file join $root build logic delay_decode.sp]
+    foreach file [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $decode [file join $root circuit channel.sp]] {
         if {![file readable $file]} {
             error "fixture: missing $file"
         }
     }
-    kit_cells_defined $control $::env(SIGNOFF_NETLIST)
+    kit_cells_defined $decode $::env(SIGNOFF_NETLIST)
     set lines [list "* tobttd channel testbench" \
                    ".include $::env(SIGNOFF_HEADER)" \
                    ".include $::env(SIGNOFF_NETLIST)" \
-                   ".include $control" \
+                   ".include $decode" \
                    ".include [file join $root circuit channel.sp]" \
                    "" \
                    "* supplies" \
@@ -130,8 +129,7 @@ proc ::fixture::write_deck {path source {nodesets {}}} {
                    "* static pins"]
     set nodes {}
     foreach pin [pins] {
-        set level [expr {$pin in {load rst_n} ? $vdd : 0}]
-        lappend lines [format "Vp_%-6s n_%-6s 0 dc %g" $pin $pin $level]
+        lappend lines [format "Vp_%-6s n_%-6s 0 dc 0" $pin $pin]
         lappend lines [format "Rp_%-6s n_%-6s p_%-6s %g" $pin $pin $pin $pin_ohm]
         lappend nodes p_$pin
     }

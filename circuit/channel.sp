@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * channel.sp  the whole receive channel, blocks and coils
 * ---------------------------------------------------------------------------
-* Decks include this file and build/logic/tobttd_ctrl.sp. The blocks are
+* Decks include this file and build/logic/delay_decode.sp. The blocks are
 * the library's cells; the coils sit outside the drawn core.
 
 * ---- coils ----------------------------------------------------------------
@@ -12,17 +12,16 @@
 .param l_12    = 0.17n   $ 12 ps section, with the switch capacitance
 
 .subckt channel rfin rfout rref vdd vddbuf vss
-+ code0 code1 code2 code3 tap0 tap1 tap2 load rst_n g0 g1 g2 g3
++ code0 code1 code2 code3 tap0 tap1 tap2 g0 g1 g2 g3
 + r1_0 r1_1 r1_2 r1_3 r1_4 r2_0 r2_1 r2_2 r2_3 r2_4 r3_0
 + r3_1 r3_2 r3_3 r3_4 r4_0 r4_1 r4_2 r4_3 r4_4 r5_0 r5_1
 + r5_2 r5_3 r5_4 r6_0 r6_1 r6_2 r6_3 r6_4
 
 * ---- control ----------------------------------------------------------------
-* The trim words r1..r6 and g run from the pins straight to the DACs.
-Xctrl    load rst_n code0 code1 code2 code3 tap0 tap1 tap2
+Xdecode  code0 code1 code2 code3 tap0 tap1 tap2
 + d12_0 d12_1 d12_2 d12_3 d12_4 d12_5
 + d24_0 d24_1 d24_2 d24_3 d24_4 d24_5
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 err vdd vss tobttd_ctrl
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 err vdd vss delay_decode
 
 * ---- bias -------------------------------------------------------------------
 Xbias    rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_sum

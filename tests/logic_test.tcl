@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# logic_test.tcl  decode bench and control block bench counts
+# logic_test.tcl  decode and control block benches in Icarus
 # ---------------------------------------------------------------------------
 
 source [file join $::root bench logic.tcl]
@@ -11,20 +11,31 @@ proc ::logic_case {name} {
     return $text
 }
 
-# ---- exhaustive decode bench ----
-harness::case logic_decode_rtl {
-    set status [catch {exec sh [file join $::root tests logic run.sh] 2>@1} output]
+# ---- exhaustive decode bench, RTL and the channel's mapped gates ----
+proc ::decode_bench {mode} {
+    set status [catch {exec sh [file join $::root tests logic run.sh] $mode 2>@1} output]
     foreach key {failures unknown_outputs} {
         if {![regexp "(?n)^$key = (\\d+)$" $output -> count]} {
-            error "the decode bench printed no $key:\n$output"
+            error "the $mode decode bench printed no $key:\n$output"
         }
         if {$count != 0} {
-            error "decode bench: $key = $count"
+            error "$mode decode bench: $key = $count"
         }
     }
     if {$status} {
-        error "the decode bench failed:\n$output"
+        error "the $mode decode bench failed:\n$output"
     }
+}
+
+harness::case logic_decode_rtl {
+    ::decode_bench rtl
+}
+
+harness::case logic_decode_gates {
+    if {![file exists [file join $::root build logic delay_decode_mapped.v]]} {
+        error "no mapped netlist: run make build first"
+    }
+    ::decode_bench gates
 }
 
 # ---- counts read from a run ----

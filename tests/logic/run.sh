@@ -2,18 +2,34 @@
 # ---------------------------------------------------------------------------
 # run.sh  delay_decode self-checking bench under Icarus
 # ---------------------------------------------------------------------------
-# Usage, from anywhere:  sh tests/logic/run.sh
-# The decode's gates are covered inside the control block's logic bench.
+# Usage, from anywhere:  sh tests/logic/run.sh [rtl|gates]
+#   rtl    the bench on rtl/delay_decode.sv (default)
+#   gates  the bench on build/logic/delay_decode_mapped.v (from
+#          flow/decode_synth.tcl) with the kit's functional cell models
 # Prints the bench's lines, then failures = N and unknown_outputs = N.
 # Exit status: non-zero on any failure, unknown output or build error.
 
 set -e
 root=$(cd "$(dirname "$0")/../.." && pwd)
-mode=rtl
+mode=${1:-rtl}
 build=$root/build/logic
-sources="$root/rtl/delay_decode.sv"
+models=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 mkdir -p "$build"
 
+case $mode in
+    rtl)
+        sources="$root/rtl/delay_decode.sv"
+        ;;
+    gates)
+        sources="$models/primitives.v $models/sky130_fd_sc_hd.v $build/delay_decode_mapped.v"
+        ;;
+    *)
+        echo "run.sh: unknown mode $mode (rtl or gates)" >&2
+        exit 2
+        ;;
+esac
+
+# functional cell models, unit delay; the bench waits 10 ns a vector
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$build/delay_decode_tb_$mode.vvp" \
     $sources "$root/tests/logic/delay_decode_tb.sv"
 

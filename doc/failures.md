@@ -375,3 +375,15 @@ Each entry names what failed, its cause and the fix.
   output from its rising edge, the DAC words had 2 ns from pin to pin and set the worst setup slack
   (1.60 ns). Fix: the DAC outputs are timed from the falling edge too, a whole cycle, as a static word
   can be; worst setup slack 5.78 ns on a latch input.
+- **Control block in the channel's noise run, open.** With tobttd_ctrl in place of the bare decode (load and
+  rst_n held high through 1 kohm), every AC figure of the channel bench agreed with the decode's to four or
+  five digits (tt: INL 0.65296 against 0.65298 ps, S21 spread 0.32493 against 0.32495 dB, full scale and power
+  unchanged), but .noise did not. At setting 12 the output noise of the source resistor fell from 0.910 to
+  0.0737 nV/rtHz, and the gain that .noise itself reports fell from 1.0 to 0.081, while an AC run of the same
+  deck at the same operating point gave the same S21 as before. NF read 34.3 dB against 16.6 dB, and the
+  output stage's share 30.5 % against 11.9 %. Setting 0 behaves alike. Replacing the two
+  special_pfet_01v8_hvt devices in each dlrtp by plain pfet_01v8_hvt gives the decode's noise back to seven
+  digits. A single dlrtp beside the channel on nodes of its own (data at 0 or at 1.8 V) leaves the noise as it
+  was, so the fault needs the latches in the signal's control path, and its mechanism is not found. Every kit
+  latch of sky130_fd_sc_hd holds such devices. Fix so far: the channel keeps the bare decode, and the
+  control block is shown on its own (logic bench, flow, and the transistor-level transient at every corner).
