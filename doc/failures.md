@@ -384,6 +384,7 @@ Each entry names what failed, its cause and the fix.
   output stage's share 30.5 % against 11.9 %. Setting 0 behaves alike. Replacing the two
   special_pfet_01v8_hvt devices in each dlrtp by plain pfet_01v8_hvt gives the decode's noise back to seven
   digits. A single dlrtp beside the channel on nodes of its own (data at 0 or at 1.8 V) leaves the noise as it
-  was, so the fault needs the latches in the signal's control path, and its mechanism is not found. Every kit
+  was, and driving load and rst_n from stiff sources changes nothing, so the fault needs the latches in
+  the signal's control path, and its mechanism is not found. Every kit
   latch of sky130_fd_sc_hd holds such devices. Fix so far: the channel keeps the bare decode, and the
   control block is shown on its own (logic bench, flow, and the transistor-level transient at every corner).
