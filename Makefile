@@ -12,7 +12,7 @@ ANNOTATED     = apcell term
 LAYOUT_GDS    = $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGICRC       = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build logic layout annotate plot test bench channel characterise crossed signoff clean
+.PHONY: all build logic layout annotate plot curves test bench channel characterise crossed signoff clean
 
 all: build
 
@@ -54,6 +54,17 @@ plot: doc/tap_layout.png doc/apcell_layout.png doc/term_layout.png
 
 doc/%_layout.png: build/layout/%.gds layout/plot.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py
+
+# ---- datasheet curves ----
+# The channel and pulse benches write their curves beside their figures;
+# the plots of the typical corner are committed in doc/.
+CURVES_RUN = build/curves
+
+curves: build
+	command -v gnuplot >/dev/null || { echo "curves: gnuplot is missing (Debian's gnuplot-nox)"; exit 1; }
+	signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(CURVES_RUN)/channel
+	signoff sim $(CONFIG) pulse --corner tt --samples 0 --out $(CURVES_RUN)/pulse
+	tclsh plot/curves.tcl doc $(CURVES_RUN)/channel/spec/channel/tt $(CURVES_RUN)/pulse/spec/pulse/tt
 
 # ---- tests ----
 test: build

@@ -322,7 +322,8 @@ proc ::fixture::setting_figures {setting} {
                 level_4g [measure::at $freq $level 4e9] \
                 flatness [measure::flatness_pct [measure::in_band $freq $delay 3.1e9 4.8e9]] \
                 s11_max [lindex [lsort -real [measure::in_band $freq $s11 3.1e9 4.8e9]] end] \
-                delays [measure::in_band $freq $delay 3.1e9 4.8e9]]
+                delays [measure::in_band $freq $delay 3.1e9 4.8e9] \
+                curve [dict create freq $freq s21_db $level delay $delay s11_db $s11]]
 }
 
 # Noise figure at 4 GHz, referred to a 290 K source; the load's own noise is

@@ -7,6 +7,7 @@
 # with the line through settings 0 and 12.
 
 source [file join [file dirname [info script]] fixture.tcl]
+source [file join [file dirname [info script]] .. measure curves.tcl]
 
 # The burst stays small here, as the reference line of the function rows.
 # Rectification in the first stages puts a baseband tail on the output that
@@ -91,6 +92,13 @@ proc main {} {
     fixture::note "trim: [dict get $result ratio] gain [dict get $result gain]"
 
     lassign [pulse::settings {0 1 2 3 4 5 6 7 8 9 10 11 12}] arrivals delays
+    set rows {}
+    foreach setting {0 1 2 3 4 5 6 7 8 9 10 11 12} arrival $arrivals delay $delays {
+        lappend rows [list $setting $arrival $delay]
+    }
+    curves::write [file join $fixture::dir curve_arrival.txt] pulse [curves::corner] \
+        {setting arrival_ps ac_delay_ps} $rows
+
     lassign [measure::line_fit $arrivals] inl span
     fixture::figure inl_ps $inl
     fixture::figure full_scale_ps $span
