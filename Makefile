@@ -57,13 +57,17 @@ doc/%_layout.png: build/layout/%.gds layout/plot.py
 
 # ---- datasheet curves ----
 # The channel and pulse benches write their curves beside their figures;
-# the plots of the typical corner are committed in doc/.
+# the plots of the typical corner are committed in doc/. signoff sim also
+# exits 1 on a missed row (the noise figure), so its status does not gate the
+# plots. The benches write their tables last into emptied run folders, and
+# the plot refuses a table that is missing or cut short.
 CURVES_RUN = build/curves
 
 curves: build
 	command -v gnuplot >/dev/null || { echo "curves: gnuplot is missing (Debian's gnuplot-nox)"; exit 1; }
-	signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(CURVES_RUN)/channel
-	signoff sim $(CONFIG) pulse --corner tt --samples 0 --out $(CURVES_RUN)/pulse
+	rm -rf $(CURVES_RUN)
+	-signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(CURVES_RUN)/channel
+	-signoff sim $(CONFIG) pulse --corner tt --samples 0 --out $(CURVES_RUN)/pulse
 	tclsh plot/curves.tcl doc $(CURVES_RUN)/channel/spec/channel/tt $(CURVES_RUN)/pulse/spec/pulse/tt
 
 # ---- tests ----
