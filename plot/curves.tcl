@@ -139,6 +139,9 @@ proc ::plot::png_size {path} {
     return [list $width $height]
 }
 
+# The libgd terminal writes indexed PNG files: thirteen curves in cairo's
+# full colour took 98 kB against 60 kB. gnuplot prints nothing on a clean
+# plot, so any warning (an empty data block, say) fails it.
 proc ::plot::render {path script} {
     variable width
     variable height
@@ -149,7 +152,7 @@ proc ::plot::render {path script} {
     }
     file delete $path
     set head "set terminal png size $width,$height font \"$font\" noenhanced linewidth 1.5\nset output \"$path\"\n"
-    if {[catch {exec gnuplot << "$head$script\nunset output\n" 2>@1} message]} {
+    if {[catch {exec gnuplot << "$head$script\nunset output\n" 2>@1} message] || $message ne {}} {
         error "plot: gnuplot failed on $path: $message"
     }
     if {[list $width $height] ne [png_size $path]} {
