@@ -201,8 +201,8 @@ proc ::plot::s11_plot {path band run} {
         "set grid\n" \
         "set key inside right top Left reverse\n" \
         "plot \$band index 0 using 1:4 with lines lw 1.5 lc rgb '#1b2a80' title \"setting 0\", " \
-        "\$band index 1 using 1:4 with lines lw 1.5 dt 2 lc rgb '#e7a21b' title \"setting $last\", " \
-        "-10 with lines lw 1 lc rgb '#c00000' title \"limit\"\n"
+        "\$band index 1 using 1:4 every 8 with points pt 6 ps 1.2 lc rgb '#e7a21b' title \"setting $last\", " \
+        "-10 with lines lw 1 lc rgb '#c00000' title \"specification limit\"\n"
     render $path $script
 }
 
@@ -230,7 +230,7 @@ proc ::plot::arrival_plot {path rows run} {
         "set xrange \[-0.5:12.5\]\n" \
         "set xtics 0,1,12\n" \
         "set grid\n" \
-        "set key inside left top Left reverse\n" \
+        "set key inside right bottom Left reverse\n" \
         "plot \$arrival using 1:4 with lines lw 1 dt 2 lc rgb '#808080' title \"line through settings 0 and 12\", " \
         "\$arrival using 1:2 with points pt 7 ps 0.9 lc rgb '#1b2a80' title \"pulse arrival\", " \
         "\$arrival using 1:3 with points pt 6 ps 1.3 lc rgb '#e7a21b' title \"AC group delay\"\n" \
