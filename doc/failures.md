@@ -390,6 +390,11 @@ Each entry names what failed, its cause and the fix.
   special_pfet_01v8_hvt devices in each dlrtp by plain pfet_01v8_hvt gives the decode's noise back to seven
   digits. A single dlrtp beside the channel on nodes of its own (data at 0 or at 1.8 V) leaves the noise as it
   was, and driving load and rst_n from stiff sources changes nothing, so the fault needs the latches in
-  the signal's control path, and its mechanism is not found. Every kit
-  latch of sky130_fd_sc_hd holds such devices. Fix so far: the channel keeps the bare decode, and the
-  control block is shown on its own (logic bench, flow, and the transistor-level transient at every corner).
+  the signal's control path. Cause, found after: the kit's cell netlists instance special_pfet_01v8_hvt
+  without nrd and nrs, which that device's subcircuit defaults to 0, so BSIM4 resets its drain and source
+  conductances to 1e3 S. With them in the deck every gmin and source stepping of the operating point fails
+  (ngspice falls back to its transient start), and .noise reports the wrong gain. A copy of the device with
+  nrd = nrs = 0.14/w, in a scratch deck only, gave the decode's noise (source resistor 0.910 nV/rtHz) and a
+  plain operating point. Every latch of sky130_fd_sc_hd holds such devices (of its flip-flops, only the scan
+  flip-flops with set do not), and the kit's cells are used as they are. Fix so far: the channel keeps the bare decode, and the control block
+  is shown on its own (logic bench, flow, and the transistor-level transient at every corner).
