@@ -7,16 +7,17 @@ BENCH   ?= channel
 CORNER  ?= tt
 
 LOGIC_NETLIST = build/logic/delay_decode.sp
+MODEL_OSDI    = build/model/tobttd_channel.osdi
 LAYOUT_CELLS  = tap apcell term
 ANNOTATED     = apcell term
 LAYOUT_GDS    = $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGICRC       = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build logic layout annotate plot test bench channel characterise crossed signoff clean
+.PHONY: all build logic layout annotate model plot test bench channel characterise crossed curves-beam signoff clean
 
 all: build
 
-build: logic layout annotate
+build: logic layout annotate model
 
 # ---- logic ----
 logic: $(LOGIC_NETLIST)
@@ -25,6 +26,13 @@ $(LOGIC_NETLIST): rtl/delay_decode.sv flow/decode_synth.tcl flow/decode_netlist.
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c flow/decode_synth.tcl
 	tclsh flow/decode_netlist.tcl
+
+# ---- channel model ----
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/tobttd_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ---- layout ----
 # One Magic run draws every leaf; the generator cells it saves under
