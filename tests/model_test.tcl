@@ -163,6 +163,20 @@ harness::case "fit: an all-pass section with zeros in the right half plane" {
     harness::near $dz 0.98 0.001 "zero damping"
 }
 
+harness::case "fit: the best start wins, good start first" {
+    set freq [modeltest::grid 3.0e9 4.9e9 50e6]
+    lassign [fit::evaluate $freq 0.5 {{5e9 0.8 9e9 -2.0}}] re im
+    set result [fit::sections $freq $re $im {{{5.2e9 0.8 9e9 -2.0}} {{40e9 3.0 60e9 3.0}}}]
+    harness::near [expr {[lindex $result 1 0] / 1e9}] 5.0 0.001 "pole (GHz)"
+}
+
+harness::case "fit: the best start wins, good start last" {
+    set freq [modeltest::grid 3.0e9 4.9e9 50e6]
+    lassign [fit::evaluate $freq 0.5 {{5e9 0.8 9e9 -2.0}}] re im
+    set result [fit::sections $freq $re $im {{{40e9 3.0 60e9 3.0}} {{5.2e9 0.8 9e9 -2.0}}}]
+    harness::near [expr {[lindex $result 1 0] / 1e9}] 5.0 0.001 "pole (GHz)"
+}
+
 harness::case "fit: a mirrored section's delay is 2 dp / wp at low frequency" {
     lassign [fit::evaluate {1e6 1.001e6} 1.0 {{10e9 1.5 10e9 1.5}}] re im
     set delta [expr {atan2([lindex $im 1], [lindex $re 1]) - atan2([lindex $im 0], [lindex $re 0])}]

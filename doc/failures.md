@@ -355,3 +355,24 @@ Each entry names what failed, its cause and the fix.
   so that tap 6's gate takes more of its node (k about 0.94, 0.2 dB more signal over tap 6's own noise),
   and the link at 3.35 nH: 3.86 ps and 14.8 %, each within its limit by a small margin (CI run of
   commit 7525e6f).
+
+## Channel model
+
+- **First-order cells.** The first model gave each cell state one pole and one zero. Fitted to the cell's
+  transadmittance (input node voltage to drain current), it missed the block's own group delay at 4 GHz by
+  -4.3 ps in the bypassed state and -10.7 ps in the 24 ps state, because M1's Cgs with the degeneration
+  and the cascodes make the cell second order (its delay stays flat or rises across the band, which no
+  first-order all-pass does). Fix: one second-order section per state, with its own pole pair and zero
+  pair, within 0.2 ps of the block at 4 GHz.
+- **LNA as an input pole and a peaked node.** The LNA carries about 100 ps with a delay peak mid-band,
+  which that form could not follow. Fix: two second-order sections in cascade, within 0.02 ps.
+- **Node loading as a conductance and a capacitance.** Over the band a cell's input node goes from 9.3 to
+  10.0 mS and from 441 to 402 fF (24 ps state, tt). With g + sC the model read setting 12 28 ps above the
+  transistors and each 24 ps state 2.9 ps long, although every block fit was within 0.2 ps: the error sat
+  in the links, which the node terminates. Fix: a series branch (M1's gate behind Cg and its degeneration
+  look like one) beside g and C, fitted per state. The model then lands within 1 ps of the transistors at
+  settings 12 and 0 at tt.
+- **Tap 6 refused as leading in phase.** Tap 6 inverts, and the one-pole fit's check read the sign of the
+  fitted gain as the sign of the pole. Fix: every transfer is a gain times sections, the gain's sign apart.
+- **Summing node as one pole.** A single RC missed the summing node's delay by 0.8 ps at 4 GHz (the
+  follower's coupling and the off taps' drains). Fix: a second-order section, as for the follower.
