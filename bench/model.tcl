@@ -25,12 +25,13 @@ namespace eval ::model {
     variable fit_stop   4.9e9
     variable fit_points 39
 
-    # Starts of the section fits: near an all-pass, a far one, and a
-    # damped pair with a slower zero
-    variable starts {{{8e9 1.2 8e9 1.2}} {{20e9 1.5 20e9 1.5}} {{6e9 0.6 12e9 0.3}}}
+    # Starts of the section fits: near an all-pass, a far one, a damped
+    # pair with a slower zero, and a low pair with a real zero in the left
+    # half plane (the bypassed cell)
+    variable starts {{{8e9 1.2 8e9 1.2}} {{20e9 1.5 20e9 1.5}} {{6e9 0.6 12e9 0.3}}
+                     {{6e9 2.0 150e9 -40}} {{10e9 1.0 15e9 1.0}}}
 
     variable handle {}
-    variable pins {}
 }
 
 # ===========================================================================
@@ -51,7 +52,6 @@ proc ::model::preamble {title} {
                    "Xbias   rref ib_lna ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_term" \
                    "+       ib_t0 ib_t1 ib_t2 ib_t3 ib_t4 ib_t5 ib_sum core core vdd 0 bias" \
                    ""]
-    variable pins {}
     return $lines
 }
 
@@ -191,7 +191,9 @@ proc ::model::fit_sections {freq response starts what} {
     set fitted [fit::evaluate $freq [lindex $result 0] [lrange $result 1 end]]
     set a [measure::at $freq [measure::group_delay $freq {*}$response] 4e9]
     set b [measure::at $freq [measure::group_delay $freq {*}$fitted] 4e9]
-    fixture::note [format "%-28s fit minus block at 4 GHz %+.3f ps" $what [expr {($b - $a) * 1e12}]]
+    lassign [fit::sections_at 4e9 [lindex $result 0] [lrange $result 1 end]] x y
+    fixture::note [format "%-28s at 4 GHz |T| %.4g, %.2f ps, fit minus block %+.3f ps" \
+                       $what [expr {hypot($x, $y)}] [expr {$b * 1e12}] [expr {($b - $a) * 1e12}]]
     return $result
 }
 

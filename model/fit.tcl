@@ -352,24 +352,30 @@ proc ::fit::descend {freq re im variables steps} {
 }
 
 # T = gain N1/D1 N2/D2 ...: {gain {fp dp fz dz} ...}, the best of the given
-# starts (lists of sections). Each section's poles must land in the left
-# half plane.
+# starts (lists of sections) among those whose every section lands inside
+# the form, with its poles in the left half plane.
 proc ::fit::sections {freq re im starts {what "response"}} {
     lassign [check $freq $re $im $what] freq re im
     set best {}
+    set rejected {}
     foreach start $starts {
         lassign [descend $freq $re $im [pack $start] 300] variables cost
-        if {$best eq {} || $cost < [lindex $best 1]} {
+        set inside 1
+        foreach section [unpack $variables] {
+            lassign $section fp dp fz dz
+            if {!($dp > 1e-3 && $dp < 1e6 && $fp > 1e6 && $fp < 1e15 && $fz > 1e6 && $fz < 1e15)} {
+                set inside 0
+                lappend rejected $section
+            }
+        }
+        if {$inside && ($best eq {} || $cost < [lindex $best 1])} {
             set best [list $variables $cost]
         }
     }
-    set sections [unpack [lindex $best 0]]
-    foreach section $sections {
-        lassign $section fp dp fz dz
-        if {!($fp > 0 && $dp > 0 && $fz > 0) || $dp > 1e6 || $fp > 1e15 || $fz > 1e15} {
-            error "fit: $what lands outside the section's form ($section)"
-        }
+    if {$best eq {}} {
+        error "fit: $what lands outside the section's form from every start ([join $rejected {, }])"
     }
+    set sections [unpack [lindex $best 0]]
     lassign [residuals $freq $re $im [lindex $best 0]] gain
     return [concat [list $gain] $sections]
 }

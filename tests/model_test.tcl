@@ -202,7 +202,7 @@ harness::case "fit: a section pushed into the right half plane fails" {
     set freq [modeltest::grid 3.0e9 4.9e9 50e6]
     lassign [fit::evaluate $freq 1.0 {{8e9 1.0 8e9 1.0}}] re im
     set flipped [lmap y $im {expr {-$y}}]
-    harness::fails {fit::sections $freq $re $flipped {{{8e9 1.2 8e9 1.2}}}} "*outside the section's form*" "unstable"
+    harness::fails {fit::sections $freq $re $flipped {{{8e9 1.2 8e9 1.2}}}} "*outside the section?s form*" "unstable"
 }
 
 harness::case "fit: a ragged response fails" {
