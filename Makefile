@@ -81,9 +81,11 @@ characterise: build
 	    $(foreach corner,tt ss_cold ss_hot ff_cold,build/characterise/spec/characterise/$(corner)/command.log)
 
 # Beam pattern for the datasheet, outside CI: the model bench at tt
+BEAM_OUT ?= build/curves/beam
+
 curves-beam: build
-	signoff sim $(CONFIG) model --corner tt --out build/curves/beam
-	tclsh model/plot_beam.tcl build/curves/beam/spec/model/tt/beam_pattern.txt doc/beam_pattern.png tt
+	signoff sim $(CONFIG) model --corner tt --out $(BEAM_OUT)
+	tclsh model/plot_beam.tcl $(BEAM_OUT)/spec/model/tt/beam_pattern.txt doc/beam_pattern.png tt
 
 # Crossed corners, outside CI: each block's shortest bench once
 CROSSED = ss_hot_rclow,ff_hot_low,ff_cold_rchigh,sf_typ,fs_typ

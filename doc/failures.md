@@ -376,3 +376,7 @@ Each entry names what failed, its cause and the fix.
   fitted gain as the sign of the pole. Fix: every transfer is a gain times sections, the gain's sign apart.
 - **Summing node as one pole.** A single RC missed the summing node's delay by 0.8 ps at 4 GHz (the
   follower's coupling and the off taps' drains). Fix: a second-order section, as for the follower.
+- **Bypassed cell's fit at ss_hot.** The bypassed state's section ran its pole damping to zero from every
+  start, and the bench stopped, because the fit kept the lowest cost whatever the form and then refused
+  it. Fix: the fit keeps the best start among those that land inside the form, with two more starts (a
+  low pole pair with a real left-half-plane zero, as the bypassed cell fits at tt, and a pair near 10 GHz).
