@@ -197,8 +197,8 @@ module tobttd_channel(rfin, rfout);
         // ================================================================
         // LNA
         // ================================================================
-        // rin matches the port, so lna_gm is the output current over the
-        // port voltage, twice that over the source's EMF.
+        // rin matches the port, which then sees half the source's EMF;
+        // lna_gm is fitted to the output current over that half.
         I(rfin) <+ V(rfin) / rin;
         `SECTION(xa, ya, V(rfin), lna_fp1, lna_dp1)
         `SECTION(xb, yb, `ZEROS(xa, ya, lna_fp1, lna_fz1, lna_dz1), lna_fp2, lna_dp2)
