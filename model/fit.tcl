@@ -215,11 +215,20 @@ proc ::fit::section_at {f fp dp fz dz} {
     return [list [expr {($nr * $dr + $ni * $di) / $d2}] [expr {($ni * $dr - $nr * $di) / $d2}]]
 }
 
+# |N/D| of a section at 4 GHz, where every section is scaled to unit
+# magnitude so that a block's gain is its gain at 4 GHz
+proc ::fit::level {fp dp fz dz} {
+    lassign [section_at 4e9 $fp $dp $fz $dz] x y
+    return [expr {hypot($x, $y)}]
+}
+
 # gain times a cascade of sections, each {fp dp fz dz}
 proc ::fit::sections_at {f gain sections} {
     set re [expr {double($gain)}]
     set im 0.0
     foreach section $sections {
+        set re [expr {$re / [level {*}$section]}]
+        set im [expr {$im / [level {*}$section]}]
         lassign [section_at $f {*}$section] x y
         set next [expr {$re * $x - $im * $y}]
         set im [expr {$re * $y + $im * $x}]

@@ -173,6 +173,18 @@ module tobttd_channel(rfin, rfout);
         end
     endfunction
 
+    // |N/D| of a section at 4 GHz: every section is scaled to unit magnitude
+    // there, so that each gain parameter is its block's gain at 4 GHz.
+    analog function real level;
+        input fp, dp, fz, dz;
+        real fp, dp, fz, dz, a, b;
+        begin
+            a = 4e9 / fp;
+            b = 4e9 / fz;
+            level = sqrt((pow(1 - b * b, 2) + pow(dz * b, 2)) / (pow(1 - a * a, 2) + pow(dp * a, 2)));
+        end
+    endfunction
+
     analog function real pick;
         input s, a0, a12, a24;
         real s, a0, a12, a24;
@@ -202,7 +214,8 @@ module tobttd_channel(rfin, rfout);
         I(rfin) <+ V(rfin) / rin;
         `SECTION(xa, ya, V(rfin), lna_fp1, lna_dp1)
         `SECTION(xb, yb, `ZEROS(xa, ya, lna_fp1, lna_fz1, lna_dz1), lna_fp2, lna_dp2)
-        I(d0) <+ -lna_gm * `ZEROS(xb, yb, lna_fp2, lna_fz2, lna_dz2);
+        I(d0) <+ -lna_gm / (level(lna_fp1, lna_dp1, lna_fz1, lna_dz1) * level(lna_fp2, lna_dp2, lna_fz2, lna_dz2))
+                 * `ZEROS(xb, yb, lna_fp2, lna_fz2, lna_dz2);
         I(d0) <+ d0_g * V(d0) + d0_c * ddt(V(d0));
 
         // ================================================================
@@ -239,7 +252,7 @@ module tobttd_channel(rfin, rfout);
         I(n1) <+ gn * V(n1) + cn * ddt(V(n1));
         `BRANCH(n1, m1, cb, tb)
         `SECTION(x1, y1, V(n1), fp, dp)
-        I(d1) <+ -gm * `ZEROS(x1, y1, fp, fz, dz);
+        I(d1) <+ -gm / level(fp, dp, fz, dz) * `ZEROS(x1, y1, fp, fz, dz);
         I(d1) <+ d1_g * V(d1) + d1_c * ddt(V(d1));
 
         // ---- cell 2 ----
@@ -255,7 +268,7 @@ module tobttd_channel(rfin, rfout);
         I(n2) <+ gn * V(n2) + cn * ddt(V(n2));
         `BRANCH(n2, m2, cb, tb)
         `SECTION(x2, y2, V(n2), fp, dp)
-        I(d2) <+ -gm * `ZEROS(x2, y2, fp, fz, dz);
+        I(d2) <+ -gm / level(fp, dp, fz, dz) * `ZEROS(x2, y2, fp, fz, dz);
         I(d2) <+ d2_g * V(d2) + d2_c * ddt(V(d2));
 
         // ---- cell 3 ----
@@ -271,7 +284,7 @@ module tobttd_channel(rfin, rfout);
         I(n3) <+ gn * V(n3) + cn * ddt(V(n3));
         `BRANCH(n3, m3, cb, tb)
         `SECTION(x3, y3, V(n3), fp, dp)
-        I(d3) <+ -gm * `ZEROS(x3, y3, fp, fz, dz);
+        I(d3) <+ -gm / level(fp, dp, fz, dz) * `ZEROS(x3, y3, fp, fz, dz);
         I(d3) <+ d3_g * V(d3) + d3_c * ddt(V(d3));
 
         // ---- cell 4 ----
@@ -287,7 +300,7 @@ module tobttd_channel(rfin, rfout);
         I(n4) <+ gn * V(n4) + cn * ddt(V(n4));
         `BRANCH(n4, m4, cb, tb)
         `SECTION(x4, y4, V(n4), fp, dp)
-        I(d4) <+ -gm * `ZEROS(x4, y4, fp, fz, dz);
+        I(d4) <+ -gm / level(fp, dp, fz, dz) * `ZEROS(x4, y4, fp, fz, dz);
         I(d4) <+ d4_g * V(d4) + d4_c * ddt(V(d4));
 
         // ---- cell 5 ----
@@ -303,7 +316,7 @@ module tobttd_channel(rfin, rfout);
         I(n5) <+ gn * V(n5) + cn * ddt(V(n5));
         `BRANCH(n5, m5, cb, tb)
         `SECTION(x5, y5, V(n5), fp, dp)
-        I(d5) <+ -gm * `ZEROS(x5, y5, fp, fz, dz);
+        I(d5) <+ -gm / level(fp, dp, fz, dz) * `ZEROS(x5, y5, fp, fz, dz);
         I(d5) <+ d5_g * V(d5) + d5_c * ddt(V(d5));
 
         // ---- cell 6 ----
@@ -319,7 +332,7 @@ module tobttd_channel(rfin, rfout);
         I(n6) <+ gn * V(n6) + cn * ddt(V(n6));
         `BRANCH(n6, m6, cb, tb)
         `SECTION(x6, y6, V(n6), fp, dp)
-        I(d6) <+ -gm * `ZEROS(x6, y6, fp, fz, dz);
+        I(d6) <+ -gm / level(fp, dp, fz, dz) * `ZEROS(x6, y6, fp, fz, dz);
         I(d6) <+ d6_g * V(d6) + d6_c * ddt(V(d6));
 
         // ================================================================
@@ -328,9 +341,10 @@ module tobttd_channel(rfin, rfout);
         I(nt) <+ term_gn * V(nt) + term_cn * ddt(V(nt));
         `BRANCH(nt, mt, term_cb, term_tb)
         `SECTION(xt, yt, V(nt), tap_fp, tap_dp)
-        `SECTION(xs, ys, sum_r * tap_gm * `ZEROS(xt, yt, tap_fp, tap_fz, tap_dz), sum_fp, sum_dp)
-        I(sum) <+ V(sum) - `ZEROS(xs, ys, sum_fp, sum_fz, sum_dz);
+        `SECTION(xs, ys, sum_r * tap_gm / level(tap_fp, tap_dp, tap_fz, tap_dz) * `ZEROS(xt, yt, tap_fp, tap_fz, tap_dz),
+                 sum_fp, sum_dp)
+        I(sum) <+ V(sum) - `ZEROS(xs, ys, sum_fp, sum_fz, sum_dz) / level(sum_fp, sum_dp, sum_fz, sum_dz);
         `SECTION(xf, yf, V(sum), buf_fp, buf_dp)
-        I(rfout) <+ (V(rfout) - buf_gain * `ZEROS(xf, yf, buf_fp, buf_fz, buf_dz)) / rout;
+        I(rfout) <+ (V(rfout) - buf_gain / level(buf_fp, buf_dp, buf_fz, buf_dz) * `ZEROS(xf, yf, buf_fp, buf_fz, buf_dz)) / rout;
     end
 endmodule

@@ -177,6 +177,13 @@ harness::case "fit: the best start wins, good start last" {
     harness::near [expr {[lindex $result 1 0] / 1e9}] 5.0 0.001 "pole (GHz)"
 }
 
+harness::case "fit: a block's gain is its magnitude at 4 GHz" {
+    lassign [fit::sections_at 4e9 -0.02 {{3e9 0.7 9e9 -2.0} {8e9 1.1 13e9 1.0}}] x y
+    harness::near [expr {hypot($x, $y)}] 0.02 1e-12 "magnitude at 4 GHz"
+    lassign [fit::sections_at 3e9 -0.02 {}] x y
+    harness::near $x -0.02 1e-12 "gain with no section"
+}
+
 harness::case "fit: a mirrored section's delay is 2 dp / wp at low frequency" {
     lassign [fit::evaluate {1e6 1.001e6} 1.0 {{10e9 1.5 10e9 1.5}}] re im
     set delta [expr {atan2([lindex $im 1], [lindex $re 1]) - atan2([lindex $im 0], [lindex $re 0])}]
