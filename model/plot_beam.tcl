@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # plot_beam.tcl  beam pattern plot from the model bench
 # ---------------------------------------------------------------------------
-# Usage: tclsh model/plot_beam.tcl TABLE PNG CORNER
 
 lassign $argv table png corner
 if {$png eq {} || ![file readable $table]} {
