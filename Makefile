@@ -7,16 +7,17 @@ BENCH   ?= channel
 CORNER  ?= tt
 
 LOGIC_NETLIST = build/logic/delay_decode.sp build/logic/tobttd_ctrl.sp
+MODEL_OSDI    = build/model/tobttd_channel.osdi
 LAYOUT_CELLS  = tap apcell term
 ANNOTATED     = apcell term
 LAYOUT_GDS    = $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGICRC       = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build logic layout annotate plot curves test bench channel characterise crossed signoff clean
+.PHONY: all build logic layout annotate model plot curves curves-beam test bench channel characterise crossed signoff clean
 
 all: build
 
-build: logic layout annotate
+build: logic layout annotate model
 
 # ---- logic ----
 logic: $(LOGIC_NETLIST)
@@ -32,6 +33,13 @@ build/logic/tobttd_ctrl.sp: rtl/delay_decode.sv rtl/tobttd_ctrl.sv flow/ctrl_syn
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/yosys_ctrl.log -c flow/ctrl_synth.tcl
 	tclsh flow/ctrl_netlist.tcl
+
+# ---- channel model ----
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/tobttd_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ---- layout ----
 # One Magic run draws every leaf; the generator cells it saves under
@@ -93,6 +101,13 @@ characterise: build
 	signoff sim $(CONFIG) characterise --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/characterise
 	tclsh trim/write_constants.tcl trim/constants.tcl \
 	    $(foreach corner,tt ss_cold ss_hot ff_cold,build/characterise/spec/characterise/$(corner)/command.log)
+
+# Beam pattern for the datasheet, outside CI: the model bench at tt
+BEAM_OUT ?= build/curves/beam
+
+curves-beam: build
+	signoff sim $(CONFIG) model --corner tt --out $(BEAM_OUT)
+	tclsh model/plot_beam.tcl $(BEAM_OUT)/spec/model/tt/beam_pattern.txt doc/beam_pattern.png tt
 
 # Crossed corners, outside CI: each block's shortest bench once
 CROSSED = ss_hot_rclow,ff_hot_low,ff_cold_rchigh,sf_typ,fs_typ
