@@ -22,17 +22,17 @@ build: logic layout annotate model
 # ---- logic ----
 logic: $(LOGIC_NETLIST)
 
-build/logic/delay_decode.sp: rtl/delay_decode.sv flow/decode_synth.tcl flow/decode_netlist.tcl
+build/logic/delay_decode.sp: rtl/delay_decode.sv flow/logic_synth.tcl flow/logic_netlist.tcl
 	mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c flow/decode_synth.tcl
-	tclsh flow/decode_netlist.tcl
+	LOGIC_TOP=delay_decode TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c flow/logic_synth.tcl
+	tclsh flow/logic_netlist.tcl delay_decode
 
 # The channel still instances the bare decode: with the kit's latches in its
 # netlist, ngspice's .noise gives a wrong gain (Design failures, Control block).
-build/logic/tobttd_ctrl.sp: rtl/delay_decode.sv rtl/tobttd_ctrl.sv flow/ctrl_synth.tcl flow/ctrl_netlist.tcl flow/latch_map.v | build/logic/delay_decode.sp
+build/logic/tobttd_ctrl.sp: rtl/delay_decode.sv rtl/tobttd_ctrl.sv flow/logic_synth.tcl flow/logic_netlist.tcl flow/latch_map.v | build/logic/delay_decode.sp
 	mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -l build/logic/yosys_ctrl.log -c flow/ctrl_synth.tcl
-	tclsh flow/ctrl_netlist.tcl
+	LOGIC_TOP=tobttd_ctrl TMPDIR=/tmp yosys -q -l build/logic/yosys_ctrl.log -c flow/logic_synth.tcl
+	tclsh flow/logic_netlist.tcl tobttd_ctrl
 
 # ---- channel model ----
 model: $(MODEL_OSDI)

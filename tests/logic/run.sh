@@ -5,7 +5,7 @@
 # Usage, from anywhere:  sh tests/logic/run.sh [rtl|gates]
 #   rtl    the bench on rtl/delay_decode.sv (default)
 #   gates  the bench on build/logic/delay_decode_mapped.v (from
-#          flow/decode_synth.tcl) with the kit's functional cell models
+#          flow/logic_synth.tcl) with the kit's functional cell models
 # Prints the bench's lines, then failures = N and unknown_outputs = N.
 # Exit status: non-zero on any failure, unknown output or build error.
 

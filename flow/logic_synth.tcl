@@ -1,14 +1,14 @@
 # ---------------------------------------------------------------------------
-# ctrl_synth.tcl  tobttd_ctrl synthesis to sky130_fd_sc_hd cells
+# logic_synth.tcl  a logic block's synthesis to sky130_fd_sc_hd cells
 # ---------------------------------------------------------------------------
-# Run from the repository root: yosys -c flow/ctrl_synth.tcl
-# Writes, under build/logic:
+# Run from the repository root: LOGIC_TOP=TOP yosys -c flow/logic_synth.tcl
+# with TOP delay_decode or tobttd_ctrl. Writes, under build/logic:
 #   kit_cells_bb.v            blackbox cells, ports in the kit's .subckt order
+#   TOP_mapped.v              the mapped netlist, named connections
+#   TOP_raw.sp                write_spice output, positional, supplies open
 #   tobttd_ctrl_gates.v       the mapped block with its trim ports, for Icarus
-#   tobttd_ctrl_mapped.v      the mapped netlist, named connections
-#   tobttd_ctrl_raw.sp        write_spice output, positional, supplies open
-# flow/ctrl_netlist.tcl then checks the raw netlist against the kit and
-# writes build/logic/tobttd_ctrl.sp.
+# flow/logic_netlist.tcl then checks the raw netlist against the kit and
+# writes build/logic/TOP.sp.
 
 yosys -import
 
@@ -78,26 +78,36 @@ close $blackbox
 # ---------------------------------------------------------------------------
 # Synthesis
 # ---------------------------------------------------------------------------
-# read_verilog rather than read_slang: slang's latches come out with the reset
-# muxed into D, which races the gate when rst_n rises. This front end gives
-# $_DLATCH_PN0_, the kit's dlrtp, as the OpenROAD flow reads it too.
-read_verilog -sv rtl/delay_decode.sv rtl/tobttd_ctrl.sv
-synth -top tobttd_ctrl -flatten
-techmap -map flow/latch_map.v
+set top $::env(LOGIC_TOP)
+if {$top eq "delay_decode"} {
+    read_slang rtl/delay_decode.sv
+    synth -top delay_decode -flatten
+} elseif {$top eq "tobttd_ctrl"} {
+    # read_verilog rather than read_slang: slang's latches come out with the
+    # reset muxed into D, which races the gate when rst_n rises. This front
+    # end gives $_DLATCH_PN0_, the kit's dlrtp, as the OpenROAD flow reads it.
+    read_verilog -sv rtl/delay_decode.sv rtl/tobttd_ctrl.sv
+    synth -top tobttd_ctrl -flatten
+    techmap -map flow/latch_map.v
+} else {
+    error "logic_synth: LOGIC_TOP '$top' is neither delay_decode nor tobttd_ctrl"
+}
 # low-power cells need supplies of their own: kept out
 abc -liberty $liberty -dont_use *lpflow*
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 
-# the whole block, trim words included, for the gate-level logic bench
-write_verilog -noattr $out/tobttd_ctrl_gates.v
+if {$top eq "tobttd_ctrl"} {
+    # the whole block, trim words included, for the gate-level logic bench
+    write_verilog -noattr $out/tobttd_ctrl_gates.v
 
-# The trim words are wires from pin to DAC in the channel netlist, so their
-# ports leave the SPICE build.
-foreach port {r1 r2 r3 r4 r5 r6 g r1_dac r2_dac r3_dac r4_dac r5_dac r6_dac g_dac} {
-    delete -port tobttd_ctrl/$port
+    # The trim words are wires from pin to DAC in the channel netlist, so
+    # their ports leave the SPICE build.
+    foreach port {r1 r2 r3 r4 r5 r6 g r1_dac r2_dac r3_dac r4_dac r5_dac r6_dac g_dac} {
+        delete -port tobttd_ctrl/$port
+    }
+    splitnets
+    yosys rename -hide w:* c:*
 }
-splitnets
-yosys rename -hide w:* c:*
 opt_clean -purge
 yosys rename -enumerate -pattern gate_% c:*
 yosys rename -enumerate -pattern net_% w:*
@@ -106,8 +116,8 @@ yosys rename -enumerate -pattern net_% w:*
 # Check and write
 # ---------------------------------------------------------------------------
 read_verilog -lib $out/kit_cells_bb.v
-hierarchy -check -top tobttd_ctrl
+hierarchy -check -top $top
 check -assert
 stat -liberty $liberty
-write_verilog -noattr $out/tobttd_ctrl_mapped.v
-write_spice -inames -neg vss -pos vdd $out/tobttd_ctrl_raw.sp
+write_verilog -noattr $out/${top}_mapped.v
+write_spice -inames -neg vss -pos vdd $out/${top}_raw.sp

@@ -20,7 +20,12 @@ cells' ratios against mismatch and sets the channel gain at every corner.
      +----------+---------- SUM (RLsum) -------------------------+--C--> source follower --> RFOUT
  bias: constant-gm core (K = 8) on the external RREF, start-up, 15 mirrored 50 uA outputs
  logic: code[3:0], tap[2:0] --> delay_decode --> d12[5:0], d24[5:0], sel[6:0]
+        (tobttd_ctrl, the same decode behind latches on load and rst_n, is built and verified on
+         its own; the channel's netlist still holds the bare decode, see section 8)
 ```
+
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every figure at every corner,
+the trim codes, the typical curves and a comparison with the published receiver that the IP starts from.
 
 A link is the drain node's capacitance, a series coil and the coupling capacitor into the next cell's
 common-gate input. The coils are lumped models with a Q of 10 at 4 GHz and sit outside the drawn core.
@@ -102,12 +107,13 @@ the `chip` image and the sky130A kit at `$PDK_ROOT`):
 | command | what it does |
 |---|---|
 | `make channel` | the main job: builds the decode logic and the drawn leaves with their extracted netlists, and runs the channel bench (trim, then every channel figure) at the typical corner |
-| `make test` | builds and runs every test: the measurements, the loop margins, the trim, and the decode logic in Icarus |
+| `make test` | builds and runs every test: the measurements, the loop margins, the trim, the model's fit and array, the curve tables, and the logic bench's and flow's readers |
 
 Other targets are `make bench BENCH=pulse CORNER=ss_hot` for one bench at one corner, `make characterise`
 for the trim's targets at the four corners (it rewrites `trim/constants.tcl`), `make crossed` for the
-blocks' short benches at the crossed corners, `make plot` for the layout pictures, and `make signoff` for
-the whole sign-off.
+blocks' short benches at the crossed corners, `make plot` for the layout pictures, `make curves` for the
+datasheet's curves at tt and `make curves-beam` for its beam pattern (both need gnuplot, Debian's
+gnuplot-nox), and `make signoff` for the whole sign-off.
 
 ## 4. Tools
 
@@ -115,8 +121,10 @@ the whole sign-off.
 `signoff/tobttd.toml`, holds each figure to the specification, and for the drawn core (`signoff/core.toml`)
 runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure stands in `signoff/pending`. The other tools are ngspice 45, Magic, KLayout, Yosys with read_slang,
-Icarus Verilog, Tcl 8.6 and GNU make. `.ci/run` installs Tcl and make from Debian's packages, and Debian's
-ngspice, Icarus Verilog and Yosys where the machine has none.
+Icarus Verilog, OpenVAF (the channel model), OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (the control
+block's flow), Tcl 8.6 and GNU make, and gnuplot for the datasheet's curves outside CI. `.ci/run` installs
+Tcl and make from Debian's packages, and Debian's ngspice, Icarus Verilog and Yosys where the machine has
+none; OpenVAF and OpenROAD come with the machine, and `.ci/run` stops if either is missing.
 
 ## 5. Crossed corners
 
@@ -187,14 +195,16 @@ units (doc/failures.md).
 |---|---|
 | `circuit/` | one SPICE subcircuit a block (coil, lna, apcell, term, tap, sumbuf, bias) and the channel netlist |
 | `layout/` | the Magic script that draws the core's leaves, one file for each section of the cell and the terminator and for their assembly, the annotation of the extracted capacitance, and the layout plot |
-| `rtl/` | the delay decode in SystemVerilog |
-| `flow/` | its Yosys script and the netlist writer, which checks every cell's pins against the kit |
+| `rtl/` | the delay decode and the control block tobttd_ctrl in SystemVerilog |
+| `flow/` | their Yosys scripts and netlist writers, which check every cell's pins against the kit, and the control block's OpenROAD flow |
+| `model/` | the Verilog-A channel model, its fit from block runs, the four-channel array and the beam plot |
+| `plot/` | the datasheet's curves from the benches' tables |
 | `measure/` | group delay, line fit, flatness, noise figure, pulse arrival, compression and loop margins |
 | `trim/` | the production trim, its ngspice pipe and its characterised targets |
-| `bench/` | block decks, the channel's Tcl benches and the crossed-corner configuration |
+| `bench/` | block decks, the channel's Tcl benches, the model bench, the logic bench with its behavioural channel, and the crossed-corner configuration |
 | `signoff/` | the sign-off configurations, the specification's locked limits, the pending list |
 | `tests/` | the test runner, test suites, test cases, planted faults and the logic bench |
-| `doc/` | design review findings, design failures, design notes on the LNA and bias, pictures of the three drawn leaves |
+| `doc/` | the datasheet with its tables' generator, design review findings, design failures, design notes on the LNA and bias, curves and pictures of the three drawn leaves |
 
 ## 8. Status
 
