@@ -183,24 +183,33 @@ proc ::fixture::open_deck {deck} {
     return $handle
 }
 
-# The cells' dout servos are integrators and the bias core has a start-up
-# state: from SPICE's junction start Newton's method finds neither, and every
-# operating point fell back to gmin stepping, about 300 iterations. Their
-# levels in a first operating point at the nominal words are returned as a
-# dict {node volts}, which the deck gives every later operating point as
-# .nodeset: a start for Newton only, which it leaves to converge (about 45
-# iterations). The LNA's level loop gets no start: given one, Newton stopped
-# 0.1 mV short of its level, and a transient then showed it settling.
+# The cells' dout servos and the LNA's level loop are integrators, and the
+# bias core has a start-up state: from SPICE's junction start Newton's method
+# finds none of them, and every operating point fell back to gmin stepping,
+# about 300 iterations. Their levels in a first operating point at the
+# nominal words are returned as a dict {node volts}, which the deck gives
+# every later operating point as .nodeset: a start for Newton only, which it
+# leaves to converge (about 52 iterations).
 proc ::fixture::loop_start {} {
     variable handle
     apply [dict create ratio [lrepeat 6 $::trim::ratio_nominal] gain $::trim::gain_nominal]
     ngspice::command $handle "op"
     set out {}
-    foreach node {sv1 sv2 sv3 sv4 sv5 sv6 core} {
+    foreach node {sv1 sv2 sv3 sv4 sv5 sv6 level core} {
         dict set out xchannel.$node [value "v(xchannel.$node)"]
     }
     ngspice::command $handle "destroy all"
     return $out
+}
+
+# Before transients: Newton from the level loop's start stops up to 0.1 mV
+# short of its level, within tolerance for AC but a step that a transient then
+# shows settling (0.9 ps on a pulse's arrival at ss_cold). From here every
+# operating point takes gmin stepping from the same start, which lands on it
+# (about 110 iterations).
+proc ::fixture::transient_start {} {
+    variable handle
+    ngspice::command $handle "option noopiter"
 }
 
 proc ::fixture::stop {} {

@@ -53,6 +53,7 @@ proc main {} {
     fixture::start "Vsrc    src    0 dc 0 ac 1 sin(0 0 4e9 0 0 0)"
     set result [fixture::trim]
     fixture::note "trim: [dict get $result ratio] gain [dict get $result gain]"
+    fixture::transient_start
     fixture::figure p1db_dbm [p1db::input_dbm]
     fixture::stop
 }

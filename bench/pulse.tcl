@@ -80,6 +80,7 @@ proc main {} {
     fixture::start [pulse::source_line]
     set result [fixture::trim]
     fixture::note "trim: [dict get $result ratio] gain [dict get $result gain]"
+    fixture::transient_start
 
     lassign [pulse::settings {0 1 2 3 4 5 6 7 8 9 10 11 12}] arrivals delays
     set rows {}

@@ -21,6 +21,7 @@ proc main {} {
     pulse::set_level 0
     set result [fixture::trim]
     fixture::note "trim: [dict get $result ratio] gain [dict get $result gain]"
+    fixture::transient_start
 
     set p1db [p1db::input_dbm]
     set level [expr {$p1db - $pulse_level::backoff_db}]

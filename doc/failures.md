@@ -283,9 +283,11 @@ Each entry names what failed, its cause and the fix.
   3 s), because SPICE's junction start finds neither the cells' dout servos, the LNA's level loop nor
   the bias core's state, and each trimmed run takes about 120 operating points (the trim's sweeps, then
   one a setting). Fix: the benches' fixture runs one operating point at the nominal words and gives
-  the servos' and the core's levels to every later one as .nodeset, a start that Newton then leaves
-  (about 45 iterations; given a start too, the level loop stopped 0.1 mV short of its level and the
-  pulse arrived 0.9 ps early at ss_cold as the transient settled it); the trim sweeps only the frequencies it reads (a first version swept two points, which
+  the servos', the level loop's and the core's levels to every later one as .nodeset, a start that Newton
+  then leaves (about 52 iterations). From that start Newton stopped 0.1 mV short of the level loop's
+  level, within tolerance, and at ss_cold the pulse arrived 0.9 ps early as the transient settled it, so
+  the benches with transients take gmin stepping from the same start after the trim (about 110
+  iterations), which lands on it; the trim sweeps only the frequencies it reads (a first version swept two points, which
   ngspice's linear sweep turns into one, and every trimmed bench stopped in CI). The channel figures at tt came out the
   same to five digits (channel bench, extracted); a trim sweep fell from 4.8 s to 1.4 s. The next
   clean-clone run (commit 4c89214) took 1803 s, with a working-level pulse of all 13 settings that started
