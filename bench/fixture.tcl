@@ -184,9 +184,10 @@ proc ::fixture::open_deck {deck} {
 }
 
 # The cells' dout servos and the LNA's level loop are integrators, and the
-# bias core has a start-up state: from SPICE's junction start Newton's method
-# finds none of them, and every operating point fell back to gmin stepping,
-# about 300 iterations. Their levels in a first operating point at the
+# bias core has a start-up state (core, its PMOS gate g, and the kick node,
+# which rests at vdd with no current): from SPICE's junction start Newton's
+# method finds none of them, and every operating point fell back to gmin
+# stepping, about 300 iterations. Their levels in a first operating point at the
 # nominal words are returned as a dict {node volts}, which the deck gives
 # every later operating point as .nodeset: a start for Newton only, which it
 # leaves to converge (about 52 iterations).
@@ -195,7 +196,7 @@ proc ::fixture::loop_start {} {
     apply [dict create ratio [lrepeat 6 $::trim::ratio_nominal] gain $::trim::gain_nominal]
     ngspice::command $handle "op"
     set out {}
-    foreach node {sv1 sv2 sv3 sv4 sv5 sv6 level core} {
+    foreach node {sv1 sv2 sv3 sv4 sv5 sv6 level core xbias.g xbias.kick} {
         dict set out xchannel.$node [value "v(xchannel.$node)"]
     }
     ngspice::command $handle "destroy all"

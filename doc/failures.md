@@ -425,3 +425,10 @@ Each entry names what failed, its cause and the fix.
   start, and the bench stopped, because the fit kept the lowest cost whatever the form and then refused
   it. Fix: the fit keeps the best start among those that land inside the form, with two more starts (a
   low pole pair with a real left-half-plane zero, as the bypassed cell fits at tt, and a pair near 10 GHz).
+- **The model's circuit fault cost 12 minutes of CI.** The first planted slip in a circuit that moves a
+  figure of the model transposed the link coil in the channel netlist (3.53 for 3.35 nH), which only the
+  trimmed channel sees, so its row (model agreement, 7.86 ps at tt) reran the model bench at four corners:
+  744 s of the clean-clone run of commit 50afbc8. Fix: the slip transposes the summing load's length
+  (5.1 for 1.5 um, RLsum about 510 ohm), which the short sum_op bench catches (tap 6's headroom -0.041 V at
+  ss_hot) and which the model carries into its figures (model bench at tt with the slip: setting 12 at
+  581.57 ps against 579.73, error against the transistors 1.55 against 0.93 ps, S21 6.14 against 6.04 dB).
