@@ -35,69 +35,103 @@ point does not move with the selected tap.
 
 ## 2. Results
 
-The table below holds every row of the specification and the project's rows at every corner. The figures
-come from the whole sign-off of `.ci/run` on a clean clone of commit 7525e6f (exit 0, 2556 s after install
-on an 8-core machine), which ended SIGNOFF OPEN for `signoff/tobttd.toml`, with every failure in
-`signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`. They are taken after the production trim at
-each corner unless the row says otherwise. The cells, the terminator and the taps are simulated from their
-drawn layout: the cell and the terminator as their schematic devices with Magic's extracted capacitance
-(section 6), the taps from Magic's netlist. The LNA, the bias block, the output stage and the decode logic
-are schematics, and the coils are lumped models. The netlist column says which: extracted where the
-bench holds only drawn leaves and kit devices (with the lumped coils), schematic where it holds none,
-and mixed for the whole channel and the benches that pair a drawn leaf with the bias block or the
-output stage (cell_op, sum_op). Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot
-1.62 V 85 C; ff_cold 1.98 V -40 C.
+The tables below hold every row of the specification and the project's rows at every corner, and are
+written from the sign-off's own tables by `doc/characteristics.tcl` (the datasheet, doc/datasheet.md,
+carries the same tables). They are taken after the production trim at each corner unless the row says
+otherwise. The cells, the terminator and the taps are simulated from their drawn layout: the cell and the
+terminator as their schematic devices with Magic's extracted capacitance (section 6), the taps from
+Magic's netlist. The LNA, the bias block, the output stage and the decode logic are schematics, and the
+coils are lumped models. The netlist column says which: extracted where the bench holds only drawn leaves
+and kit devices (with the lumped coils), schematic where it holds none, mixed for the whole channel and the
+benches that pair a drawn leaf with the bias block or the output stage, model for the Verilog-A channel
+and logic for the control block's RTL and routed netlist. The status is signoff's verdict as it prints it.
+Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C.
 
-| row (bench) | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
-|---|---|---|---|---|---|---|---|
-| delay line, worst distance from the line (channel) | <= 4 ps | 0.65 | 0.96 | 1.26 | 0.32 | mixed | met |
-| full scale, setting 12 less 0 (channel) | 122.4 to 165.6 ps | 144.3 | 141.1 | 143.7 | 141.5 | mixed | met |
-| group delay variation, worst setting (channel) | <= 15 % | 4.3 | 4.3 | 5.0 | 4.2 | mixed | met |
-| S21 spread over 13 settings (channel) | <= 1.5 dB | 0.32 | 0.98 | 1.15 | 0.95 | mixed | met |
-| S11, worst over band and settings (channel) | <= -10 dB | -21.0 | -16.0 | -20.7 | -20.6 | mixed | met |
-| NF at 4 GHz, setting 12, 290 K source (channel, .noise) | <= 10 dB | 16.6 | 15.0 | 16.4 | 15.5 | mixed | missed |
-| power, buffer excluded (channel) | <= 100 mW | 66.4 |  |  |  | mixed | met |
-| pulse through every setting, distance from the line (pulse) | <= 4 ps | 0.74 |  |  |  | mixed | met |
-| pulse against AC group delay (pulse) | <= 4 ps | 3.24 | 3.86 | 3.65 | 2.79 | mixed | met |
-| sigma of full scale before trim, 30 samples (untrimmed) | <= 3 ps | 1.09 |  |  |  | mixed | met |
-| bias start-up after a 1 us and a 100 us ramp (startup) | <= 5 us | 0.94 | 0.99 | 0.97 | 0.92 | schematic | met |
-| bias loop gain, Cx 2 to 50 pF on rref (bias_loop) | <= -3 dB | -7.9 | -7.8 | -7.8 | -8.1 | schematic | met |
-| input P1dB at 4 GHz (p1db, stretch) | >= -12 dBm | -32.7 |  |  |  | mixed | missed, stretch |
+<!-- run begin -->
+The tables below come from the clean-clone run of .ci/run on commit f807553 (exit 0, 1854 s after install on an 8-core machine).
+<!-- run end -->
 
-The project's rows come from the design review's findings (doc/design_review.rst); they are printed and
-judged like the specification's. The last three hold each drawn leaf alone.
+The specification's rows:
 
-| project row (bench) | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
-|---|---|---|---|---|---|---|---|
-| output stage's share of the added noise (channel) | <= 15 % | 11.93 | 13.41 | 14.82 | 9.08 | mixed | met |
-| common gm ratio at the nominal word (apcell_ac) | 1.96 to 2.04 | 1.999 | 1.981 | 2.014 | 2.031 | extracted | met |
-| state ratio r_k at the nominal word (apcell_ac) | <= 0.05 dB | 0.07 | 0.11 | 0.22 | 0.39 | extracted | missed |
-| trimmed S21 spread, 5 mismatch samples (channel) | <= 1.5 dB | 0.11 to 0.60 |  |  |  | mixed | met |
-| trimmed line, 5 mismatch samples (channel) | <= 4 ps | 0.86 to 1.05 |  |  |  | mixed | met |
-| headroom of tap 6, follower and sink, tap 6 or tap 0 on (sum_op) | >= 0 V | 0.18 | 0.15 | 0.15 | 0.23 | mixed | met |
-| servo phase margin, words 0, 16, 31 (servo_loop) | >= 45 deg | 56.0 | 65.6 | 69.3 | 49.8 | extracted | met |
-| servo gain margin (servo_loop) | >= 10 dB | 16.1 | 17.8 | 21.1 | 14.2 | extracted | met |
-| LNA level loop phase margin, 16 codes (lna_loop) | >= 45 deg | 74.0 | 63.4 | 79.9 | 70.4 | schematic | met |
-| LNA level loop gain margin (lna_loop) | >= 10 dB | 74.2 | 74.9 | 76.8 | 71.6 | schematic | met |
-| cell headroom, words 0 and 31 (cell_op) | >= 0 V | 0.119 | 0.093 | 0.016 | 0.168 | mixed | met |
-| LNA headroom over every gain code (lna_op) | >= 0 V | 0.26 | 0.21 | 0.21 | 0.28 | schematic | met |
-| M1's gate phase against node i, 3.1 GHz (apcell_ac) | <= 2 deg | 0.32 | 0.28 | 0.31 | 0.33 | extracted | met |
-| M1's gate phase against node i, 4.8 GHz (apcell_ac) | <= 2 deg | 0.32 | 0.28 | 0.33 | 0.30 | extracted | met |
-| pulse 10 dB below input P1dB, settings 0, 6, 12 (pulse_level) | <= 4 ps | 3.40 |  |  |  | mixed | met |
-| link loss at 4 GHz (link_ac) | <= 0.5 dB | 2.84 | 2.31 | 3.91 | 2.09 | extracted | missed |
-| link delay variation (link_ac) | <= 4 % | 9.1 | 12.1 | 11.0 | 9.3 | extracted | missed |
-| a cell's three states at 4 GHz (apcell_ac) | <= 0.1 dB | 0.04 | 0.10 | 0.21 | 0.31 | extracted | missed |
-| LNA current gain at code 8 (lna_ac) | >= 20 dB | 17.1 | 16.8 | 14.6 | 19.4 | schematic | missed |
-| tap transconductance (tap_ac, signoff/core.toml) | 2.6 to 4.7 mS | 3.45 | 3.56 | 2.92 | 3.99 | extracted | met |
-| a cell's 24 ps step alone (cell_step, signoff/core.toml) | 19 to 27 ps | 22.4 | 24.5 | 21.4 | 23.7 | extracted | met |
-| terminator's current gain alone (term_ac, signoff/core.toml) | 0.9 to 4.5 dB | 3.06 | 3.22 | 2.03 | 3.99 | extracted | met |
+<!-- specification begin -->
+| row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| every setting's group delay at 4 GHz within 4 ps of the line through that corner's settings 0 and 12 | at most 4 | 0.653 | 0.961 | 1.30 | 0.319 | ps | mixed | met on the schematic |
+| group delay of setting 12 less that of setting 0, at 4 GHz: 144 ps within 15% | at least 122.4, at most 165.6 | 144.3 | 141.1 | 143.8 | 141.5 | ps | mixed | met on the schematic |
+| worst setting's port-to-port group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 15 | 4.34 | 4.25 | 4.97 | 4.16 | % | mixed | met on the schematic |
+| S21 at 4 GHz, highest less lowest over the 13 settings | at most 1.5 | 0.325 | 0.979 | 1.18 | 0.949 | dB | mixed | met on the schematic |
+| standard deviation over fixed-seed mismatch of setting 12 less setting 0 at 4 GHz, at the nominal trim codes | at most 3 | 1.09 |  |  |  | ps | mixed | met on the schematic |
+| input reflection, worst over 3.1 to 4.8 GHz and over the 13 settings | at most -10 | -21.04 | -15.96 | -20.75 | -20.58 | dB | mixed | met on the schematic |
+| noise figure at 4 GHz on setting 12, estimated from .noise | at most 10 | 16.55 | 15.03 | 16.41 | 15.53 | dB | mixed | missed on the schematic |
+| mean supply power from a transient, output buffer excluded | at most 100 | 66.39 |  |  |  | mW | mixed | met on the schematic |
+| a Gaussian pulse centred at 4 GHz through every setting lands within 4 ps of the line through settings 0 and 12 | at most 4 | 0.735 |  |  |  | ps | mixed | met on the schematic |
+| a Gaussian pulse centred at 4 GHz through the channel lands within 4 ps of each setting's AC group delay | at most 4 | 3.24 | 3.86 | 3.66 | 2.79 | ps | mixed | met on the schematic |
+| from a supply ramp, fast and slow, the bias currents reach and stay within 1% of their final values | at most 5 | 0.00 to 0.942 | 0.00 to 0.990 | 0.00 to 0.965 | 0.00 to 0.918 | us | schematic | met on the schematic |
+| the constant-gm core's positive loop gain, largest magnitude over 1 kHz to 20 GHz | at most -3 | -7.91 to -7.49 | -7.85 to -6.87 | -7.76 to -7.38 | -8.11 to -7.63 | dB | schematic | met on the schematic |
+| the Verilog-A channel model against the transistors, group delay of setting 12 at 4 GHz, same corner and trim | at most 3 | 0.930 | 1.86 | 1.43 | 0.728 | ps | model | met on the schematic |
+| failed checks of the self-checking bench around the channel's behavioural model | at most 0 | 0.00 |  |  |  |  | logic | met |
+| output bits unknown after reset | at most 0 | 0.00 |  |  |  |  | logic | met |
+| routing, DRC and antenna violations of the routed logic | at most 0 | 0.00 |  |  |  |  | logic | met |
+| worst setup slack at the slow corner with a 5% derate | at least 0 | 5.78 |  |  |  | ns | logic | met |
+| worst hold slack at the fast corner with a 5% derate | at least 0 | 0.393 |  |  |  | ns | logic | met |
+| input-referred 1 dB compression at 4 GHz | at least -12 | -32.72 |  |  |  | dBm | mixed | missed on the schematic (stretch) |
+| four-channel array gain from the model at 46 degrees with a 48 ps progressive step, worst over 3.1 to 4.8 GHz | at least 5.5, at most 6.5 | 5.99 | 5.96 | 5.91 | 5.97 | dB | model | met on the schematic (stretch) |
+<!-- specification end -->
 
-The trim's gain codes were 8, 14, 13 and 3 at tt, ss_cold, ss_hot and ff_cold, and every ratio word stayed
-at 16 at the corners (17 for cell 1 at ff_cold), which carry no mismatch; on the five mismatch samples the
-words moved within 13 to 18. The gain target, 6.1 dB at setting 12 and 4 GHz, is the lowest gain that the
-four corners reach at gain code 14 (`make characterise`). The channel's delay at setting 0 is 434.5 ps at
-tt. The added noise at tt splits 6.3 % LNA, 81.8 % cells with their links and 11.9 % output stage; the last
-cells dominate, because each drawn link loses 2.1 to 3.9 dB before the next cell adds its own noise.
+The project's rows, from the design review's findings (doc/design_review.rst):
+
+<!-- project begin -->
+| row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| DR16: S21 spread of the trimmed channel in every one of five mismatch samples | at most 1.5 | 0.106 to 0.600 |  |  |  | dB | mixed | met on the schematic |
+| DR16: distance from the line of the trimmed channel in every one of five mismatch samples | at most 4 | 0.865 to 1.05 |  |  |  | ps | mixed | met on the schematic |
+| DR19: a Gaussian pulse centred at 4 GHz, 10 dB below the input P1dB, lands within 4 ps of the AC group delay of settings 0, 6 and 12 | at most 4 | 3.40 |  |  |  | ps | mixed | met on the schematic |
+| DR1: phase of M1's gate against the M2-source node at 3.1 GHz | at most 2 | 0.318 | 0.275 | 0.309 | 0.330 | deg | extracted | met on the schematic |
+| DR1: phase of M1's gate against the M2-source node at 4.8 GHz | at most 2 | 0.322 | 0.276 | 0.329 | 0.302 | deg | extracted | met on the schematic |
+| DR3: LNA current gain into cell 1 at 4 GHz, gain code 8 | at least 20 | 17.13 | 16.83 | 14.56 | 19.41 | dB | schematic | missed on the schematic |
+| DR5, DR12: a cell's three states within 0.1 dB at 4 GHz, nominal ratio word | at most 0.1 | 0.037 | 0.105 | 0.211 | 0.310 | dB | extracted | missed on the schematic |
+| DR7: smallest Vds - Vdsat of a cell's signal devices at ratio words 0 and 31 | at least 0 | 0.119 | 0.093 | 0.016 | 0.168 | V | mixed | met on the schematic |
+| DR7: smallest Vds - Vdsat of the LNA's devices over every gain code | at least 0 | 0.256 | 0.210 | 0.210 | 0.275 | V | schematic | met on the schematic |
+| DR11: loss of a link from a cell's drain node to the next M2 at 4 GHz | at most 0.5 | 2.84 | 2.31 | 3.91 | 2.09 | dB | extracted | missed on the schematic |
+| DR11: a link's group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 4 | 9.07 | 12.09 | 10.99 | 9.30 | % | extracted | missed on the schematic |
+| DR17: phase margin of the LNA output's level loop, worst over the 16 gain codes | at least 45 | 74.02 | 63.37 | 79.87 | 70.36 | deg | schematic | met on the schematic |
+| DR17: gain margin of the LNA output's level loop, worst over the 16 gain codes | at least 10 | 74.18 | 74.90 | 76.83 | 71.59 | dB | schematic | met on the schematic |
+| DR17: phase margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 45 | 55.97 | 65.59 | 69.32 | 49.78 | deg | extracted | met on the schematic |
+| DR17: gain margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 10 | 16.15 | 17.76 | 21.06 | 14.22 | dB | extracted | met on the schematic |
+| DR14: tap 6, taps 0 to 5, the summing load and the follower as a share of the added output noise, 4 GHz, setting 12 | at most 15 | 11.93 | 13.41 | 14.95 | 9.08 | % | mixed | met on the schematic |
+| DR15: the common gm ratio at the nominal word, within 2 % of the all-pass point | at least 1.96, at most 2.04 | 2.00 | 1.98 | 2.01 | 2.03 |  | extracted | met on the schematic |
+| DR15, DR22: the state ratio r_k at 3.1 and 4.8 GHz at the nominal word, largest magnitude | at most 0.05 | 0.066 | 0.110 | 0.216 | 0.389 | dB | extracted | missed on the schematic |
+| DR21: smallest Vds - Vdsat of tap 6, its cascode, the follower and its sink, with tap 6 and with tap 0 selected | at least 0 | 0.184 | 0.152 | 0.153 | 0.234 | V | mixed | met on the schematic |
+| outputs off their rail at nine samples: load pulses, code moved while load is low, invalid code and tap, reset to setting 0 and tap 6 | at most 0 | 0.00 | 0.00 | 0.00 | 0.00 |  | schematic | met on the schematic |
+<!-- project end -->
+
+Each drawn leaf alone (`signoff/core.toml`):
+
+<!-- leaves begin -->
+| row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| tap transconductance into the summing load at 4 GHz, extracted | at least 2.6, at most 4.7 | 3.45 | 3.56 | 2.92 | 3.99 | mS | extracted | met |
+| a cell's 24 ps state step at 4 GHz, alone between its links, extracted | at least 19, at most 27 | 22.35 | 24.53 | 21.43 | 23.74 | ps | extracted | met |
+| terminator's current gain from lin into the summing load at 4 GHz, extracted | at least 0.9, at most 4.5 | 3.06 | 3.22 | 2.03 | 3.99 | dB | extracted | met |
+<!-- leaves end -->
+
+The trim's codes at each corner:
+
+<!-- trim begin -->
+| corner | ratio words, cells 1 to 6 | gain code | mean state ratio (dB) |
+|---|---|---|---|
+| tt | 16 16 16 16 16 16 | 8 | 0.043 |
+| ss_cold | 16 16 16 16 16 16 | 14 | 0.143 |
+| ss_hot | 16 16 16 16 16 17 | 13 | 0.149 |
+| ff_cold | 17 16 16 16 16 16 | 3 | -0.163 |
+<!-- trim end -->
+
+The gain target, 6.1 dB at setting 12 and 4 GHz, is the lowest gain that the four corners reach at gain
+code 14 (`make characterise`). The channel's delay at setting 0 is 434.5 ps at tt. The added noise at tt
+splits 6.3 % LNA, 81.8 % cells with their links and 11.9 % output stage: the last cells dominate, because
+each drawn link loses 2.1 to 3.9 dB before the next cell adds its own noise. The control block is judged on
+its own (logic bench, reset test, OpenROAD flow, transistor-level transient at every corner); the channel
+netlist that every channel figure above comes from still holds the bare decode (section 8).
 
 ## 3. Set-up and use
 
@@ -208,8 +242,13 @@ units (doc/failures.md).
 
 ## 8. Status
 
-`signoff/pending` lists every row that is not met yet, with its measured figure and reason, and every part
-of the specification that is not built yet: the Verilog-A model, the registered control block and its flow,
-two of the planted faults and the datasheet. The noise figure misses by 5.0 to 6.6 dB on the drawn cells,
-after four recorded attempts on the schematic (doc/failures.md). The whole of `.ci/run` took 2556 s after
-install, over the 30 minutes aimed at: the channel and pulse benches run slower on the extracted cells.
+`signoff/pending` lists every row that is not met, with its measured figure and reason, and every part
+that is not done. The noise figure misses by 5.0 to 6.6 dB on the drawn cells after four recorded attempts
+on the schematic, and the project rows on the LNA's current gain, the state levels, the state ratio and the
+link loss and flatness stand with their recorded attempts (doc/failures.md, and `out_of_reach` in
+`signoff/tobttd.toml`). The control block is not yet instanced in the channel: with the kit's latch cells
+in the channel netlist, ngspice's noise analysis reports a wrong gain, traced to the kit's
+special_pfet_01v8_hvt devices, which the cell netlists give no drain or source squares (doc/failures.md).
+The whole of `.ci/run` on a clean clone of commit f807553 took 1854 s after install on 8 cores, 54 s over
+the 30 minutes aimed at; the pulse bench's 13 transients at each corner and the trims of the fifteen
+trimmed runs take most of it.

@@ -284,7 +284,10 @@ Each entry names what failed, its cause and the fix.
   the bias core's state, and each trimmed run takes about 120 operating points (the trim's sweeps, then
   one a setting). Fix: the benches' fixture runs one operating point at the nominal words and gives
   the servos', the level loop's and the core's levels to every later one as .nodeset, a start that Newton
-  then leaves (about 52 iterations). From that start Newton stopped 0.1 mV short of the level loop's
+  then leaves (about 52 iterations); the bias core's PMOS gate and kick node joined them after the run of
+  commit 50afbc8, in which three of the five mismatch samples and ff_cold still fell back on most
+  operating points (a sample's channel run took 14 minutes against 4). From that start Newton stopped
+  0.1 mV short of the level loop's
   level, within tolerance, and at ss_cold the pulse arrived 0.9 ps early as the transient settled it, so
   the benches with transients take gmin stepping from the same start after the trim (about 110
   iterations), which lands on it; the trim sweeps only the frequencies it reads (a first version swept two points, which
