@@ -207,7 +207,7 @@ with tap 6 is 705.9 by 104.3 um and a tap is 83.6 by 34.3 um.
 
 The beam pattern below comes from the Verilog-A channel model (model/tobttd_channel.va) fitted at tt to
 the block runs of the model bench, four channels at settings 12, 8, 4 and 0 with 2 cm spacing, element 1
-the first to receive at +46 degrees (`make curves-beam`, model/plot_beam.tcl). The array gain is
+the first to receive at +46 degrees (`make curves-beam` on commit aa9973f, model/plot_beam.tcl). The array gain is
 |sum H_n exp(-j w tau_n)|^2 / sum |H_n|^2, so 6.02 dB is the coherent sum of four equal channels.
 
 ![Beam pattern of four channels at a 48 ps step](beam_pattern.png)
