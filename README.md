@@ -48,7 +48,7 @@ and logic for the control block's RTL and routed netlist. The status is signoff'
 Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C.
 
 <!-- run begin -->
-The tables below come from the clean-clone run of .ci/run on commit f807553 (exit 0, 1854 s after install on an 8-core machine).
+The tables below come from the clean-clone run of .ci/run on commit bc7426d (exit 0, 1631 s after install on an 8-core machine).
 <!-- run end -->
 
 The specification's rows:
@@ -249,6 +249,7 @@ link loss and flatness stand with their recorded attempts (doc/failures.md, and 
 `signoff/tobttd.toml`). The control block is not yet instanced in the channel: with the kit's latch cells
 in the channel netlist, ngspice's noise analysis reports a wrong gain, traced to the kit's
 special_pfet_01v8_hvt devices, which the cell netlists give no drain or source squares (doc/failures.md).
-The whole of `.ci/run` on a clean clone of commit f807553 took 1854 s after install on 8 cores, 54 s over
-the 30 minutes aimed at; the pulse bench's 13 transients at each corner and the trims of the fifteen
-trimmed runs take most of it.
+The whole of `.ci/run` on a clean clone of commit bc7426d took 1631 s after install on 8 cores; a run of
+commit f807553 with the same figures took 1854 s, so a run's time moves by a few minutes from one to the
+next. The pulse bench's 13 transients at each corner and the trims of the fifteen trimmed runs take most
+of it.

@@ -79,7 +79,7 @@ The corners of the characteristics below are tt (1.8 V, 27 C), ss_cold (1.62 V, 
 ## 4. Electrical characteristics
 
 <!-- run begin -->
-The tables below come from the clean-clone run of .ci/run on commit f807553 (exit 0, 1854 s after install on an 8-core machine).
+The tables below come from the clean-clone run of .ci/run on commit bc7426d (exit 0, 1631 s after install on an 8-core machine).
 <!-- run end -->
 Every figure is taken after the production trim at its corner unless the row says otherwise. The netlist
 column says what ran: extracted where the bench holds only drawn leaves, kit devices and the lumped coils;
