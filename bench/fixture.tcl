@@ -207,7 +207,7 @@ proc ::fixture::loop_start {} {
 # short of its level, within tolerance for AC but a step that a transient then
 # shows settling (0.9 ps on a pulse's arrival at ss_cold). From here every
 # operating point takes gmin stepping from the same start, which lands on it
-# (about 110 iterations).
+# (110 to 430 iterations in the runs looked at).
 proc ::fixture::transient_start {} {
     variable handle
     ngspice::command $handle "option noopiter"

@@ -161,9 +161,10 @@ The second review's cases, each with what was done about it.
    * - R2-3
      - Trim words registered on load would hold the reset word, not the pins.
      - blocks every row in use
-     - Not built yet: the registered control block. Trim words are to be
-       wired from the pins to the DACs; only code and tap are registered.
-     - signoff/pending (control logic).
+     - The control block tobttd_ctrl latches only code and tap; the trim words
+       run from the pins straight to the DACs.
+     - bench ``logic`` (row ``logic_bench``): the DAC words equal the pins during
+       and after reset without load, on the RTL and on the gates.
    * - R2-4
      - The bias loop can oscillate with a real external rref capacitance well
        above the 2 pF of the pad model.
