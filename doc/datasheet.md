@@ -89,7 +89,11 @@ control block's RTL and its routed netlist. The status column is the sign-off co
 calls a configuration that holds undrawn blocks "schematic" whatever its drawn leaves ran from. Where a
 corner holds several values (mismatch samples, sweeps), the cell gives their range.
 
-The specification's rows are listed first.
+The specification's rows are listed first. Its two pulse rows send a 4 GHz carrier under a Gaussian
+envelope with a sigma of 0.3 ns, at 0.2 mV peak from a 50 ohm source, which is small signal. The arrival is
+read as the shift of the energy centroid from the source record to the load record, both passed through the
+same zero-phase 3.1 to 4.8 GHz filter. The rows hold for a small-signal pulse read that way. Read at the
+envelope peak instead, or sent at a few millivolts, the pulse lands more than 4 ps after the AC group delay.
 
 <!-- specification begin -->
 | row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
@@ -189,8 +193,12 @@ every frequency. The group delay of each setting varies by 2.3 to 4.3 % over the
 
 ![Pulse arrival against setting](pulse_arrival.png)
 
-A Gaussian pulse centred at 4 GHz lands 2.3 to 3.6 ps after each setting's AC group delay. The offset is
-nearly the same at every setting, so the pulses lie on the line through settings 0 and 12 within 0.7 ps.
+The pulse is the burst of the pulse rows of section 4: a 4 GHz carrier under a Gaussian envelope with a
+sigma of 0.3 ns, 0.2 mV peak from 50 ohm, its arrival read as the shift of the energy centroid through the
+same zero-phase 3.1 to 4.8 GHz filter at source and load. It lands 2.3 to 3.6 ps after each setting's AC
+group delay. The offset is nearly the same at every setting, so the pulses lie on the line through settings
+0 and 12 within 0.7 ps. These figures hold for a small-signal pulse. Read at the envelope peak, or sent at a
+few millivolts, the pulse lands more than 4 ps late.
 
 ![Noise figure at setting 12](noise_figure.png)
 
