@@ -75,12 +75,16 @@ set num_threads=1
 op
 let vhi = v(hi)
 set vh = $&vhi
-let gm1  = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gm]
-let gmb1 = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gmbs]
-let gds1 = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gm2  = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gm]
-let gmb2 = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gmbs]
-let gds2 = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gds]
+* The cell is simulated finger by finger (layout/annotate.tcl): XM1_1 is
+* one group of M1's 52 fingers and XM2_1 of M2's 21, instanced with m equal
+* to the group's size. Every finger of a device sits at one bias, so a
+* finger's conductance times the count is the device's.
+let gm1  = 52*@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[gm]/@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[m]
+let gmb1 = 52*@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[gmbs]/@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[m]
+let gds1 = 52*@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[gds]/@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[m]
+let gm2  = 21*@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[gm]/@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[m]
+let gmb2 = 21*@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[gmbs]/@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[m]
+let gds2 = 21*@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[gds]/@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[m]
 let ratio_dev = gm1/gm2
 let gm1ms = gm1*1000
 let gm2ms = gm2*1000
@@ -92,9 +96,9 @@ echo "ratio_device = $&ratio_dev"
 
 * node i tally of the devices: M1's gate through Cg (k Cgg), M2's source,
 * M3's drain; the wiring comes from the extraction
-let cgg1 = @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgg]
-let cm2  = -(@m.xd.xm2.msky130_fd_pr__nfet_01v8[csg] + @m.xd.xm2.msky130_fd_pr__nfet_01v8[csd])*1e15
-let cm3  = (@m.xd.xm3.msky130_fd_pr__nfet_01v8[cdd] + @m.xd.xm3.msky130_fd_pr__nfet_01v8[capbd])*1e15
+let cgg1 = 52*@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[cgg]/@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[m]
+let cm2  = -21*(@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[csg] + @m.xd.xm2_1.msky130_fd_pr__nfet_01v8[csd])/@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[m]*1e15
+let cm3  = 8*(@m.xd.xm3_1.msky130_fd_pr__nfet_01v8[cdd] + @m.xd.xm3_1.msky130_fd_pr__nfet_01v8[capbd])/@m.xd.xm3_1.msky130_fd_pr__nfet_01v8[m]*1e15
 echo "node_m2_ff = $&cm2"
 echo "node_m3_ff = $&cm3"
 set cgg1 = $&cgg1
@@ -189,12 +193,12 @@ foreach code 0 16 31
   end
   alter vd24 dc = 0
   op
-  let gm1c  = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gm]
-  let gmb1c = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gmbs]
-  let gds1c = @m.xd.xm1.msky130_fd_pr__nfet_01v8[gds]
-  let gm2c  = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gm]
-  let gmb2c = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gmbs]
-  let gds2c = @m.xd.xm2.msky130_fd_pr__nfet_01v8[gds]
+  let gm1c  = 52*@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[gm]/@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[m]
+  let gmb1c = 52*@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[gmbs]/@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[m]
+  let gds1c = 52*@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[gds]/@m.xd.xm1_1.msky130_fd_pr__nfet_01v8[m]
+  let gm2c  = 21*@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[gm]/@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[m]
+  let gmb2c = 21*@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[gmbs]/@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[m]
+  let gds2c = 21*@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[gds]/@m.xd.xm2_1.msky130_fd_pr__nfet_01v8[m]
   set gm1c = $&gm1c
   set gmb1c = $&gmb1c
   set gds1c = $&gds1c

@@ -66,18 +66,19 @@ foreach code 0 31
     alter vt4 dc = $vh
   end
   op
-  let m_m1   = abs(@m.xc.xm1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xc.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-  let m_mcas = abs(@m.xc.xmcas.msky130_fd_pr__nfet_01v8_lvt[vds])   - abs(@m.xc.xmcas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let m_m2   = abs(@m.xc.xm2.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xc.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-  let m_m2c  = abs(@m.xc.xm2cas.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xc.xm2cas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let m_m3   = abs(@m.xc.xm3.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xc.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-  let m_p1   = abs(@m.xc.xpleg1.msky130_fd_pr__pfet_01v8[vds])  - abs(@m.xc.xpleg1.msky130_fd_pr__pfet_01v8[vdsat])
-  let m_p2   = abs(@m.xc.xpleg2.msky130_fd_pr__pfet_01v8[vds])  - abs(@m.xc.xpleg2.msky130_fd_pr__pfet_01v8[vdsat])
+  * first finger group of each device (layout/annotate.tcl); each shares its nets
+  let m_m1   = abs(@m.xc.xm1_1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xc.xm1_1.msky130_fd_pr__nfet_01v8[vdsat])
+  let m_mcas = abs(@m.xc.xmcas_1.msky130_fd_pr__nfet_01v8_lvt[vds])   - abs(@m.xc.xmcas_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let m_m2   = abs(@m.xc.xm2_1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xc.xm2_1.msky130_fd_pr__nfet_01v8[vdsat])
+  let m_m2c  = abs(@m.xc.xm2cas_1.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xc.xm2cas_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let m_m3   = abs(@m.xc.xm3_1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xc.xm3_1.msky130_fd_pr__nfet_01v8[vdsat])
+  let m_p1   = abs(@m.xc.xpleg1_1.msky130_fd_pr__pfet_01v8[vds])  - abs(@m.xc.xpleg1_1.msky130_fd_pr__pfet_01v8[vdsat])
+  let m_p2   = abs(@m.xc.xpleg2_1.msky130_fd_pr__pfet_01v8[vds])  - abs(@m.xc.xpleg2_1.msky130_fd_pr__pfet_01v8[vdsat])
   let margin = min(min(min(m_m1, m_mcas), min(m_m2, m_m2c)), min(min(m_m3, m_p1), m_p2))
   let doutdc = v(c_dout)
   let derr = v(c_dout) - v(xc.ref)
-  let iadj = abs(@m.xc.xpservo.msky130_fd_pr__pfet_01v8[id])
-  let ifeed = abs(@m.xc.xmfeed1.msky130_fd_pr__nfet_01v8[id])
+  let iadj = abs(@m.xc.xpservo_1.msky130_fd_pr__pfet_01v8[id])
+  let ifeed = 14*abs(@m.xc.xmfeed1_1.msky130_fd_pr__nfet_01v8[id])/@m.xc.xmfeed1_1.msky130_fd_pr__nfet_01v8[m]
   let share = iadj/ifeed
   echo "vds_margin_m1_code{$code} = $&m_m1"
   echo "vds_margin_mcas_code{$code} = $&m_mcas"
@@ -92,8 +93,8 @@ foreach code 0 31
   echo "servo_share_code{$code} = $&share"
   let worst = min($worst, margin)
   set worst = $&worst
-  let tm2 = abs(@m.xt.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xt.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-  let tm3 = abs(@m.xt.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xt.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+  let tm2 = abs(@m.xt.xm2_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xt.xm2_1.msky130_fd_pr__nfet_01v8[vdsat])
+  let tm3 = abs(@m.xt.xm3_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xt.xm3_1.msky130_fd_pr__nfet_01v8[vdsat])
   set tm2 = $&tm2
   set tm3 = $&tm3
   tran 1n 200n

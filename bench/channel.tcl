@@ -48,6 +48,7 @@ proc main {} {
 
     # ---- trim ----
     set result [fixture::trim]
+    fixture::figure trim_mean_ratio_db [dict get $result mean_ratio_db]
     fixture::note "trim: [dict get $result ratio] gain [dict get $result gain]"
     fixture::note "trim tilts (dB): [dict get $result tilt_db]"
     set k 1
@@ -56,8 +57,6 @@ proc main {} {
         incr k
     }
     fixture::figure trim_gain_code [dict get $result gain]
-    lassign [dict get $result target_db] low high
-    fixture::figure trim_mean_ratio_db [expr {($low + $high) / 2.0}]
 
     # ---- settings ----
     set delays {}

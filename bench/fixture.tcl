@@ -316,8 +316,15 @@ proc ::fixture::amplitudes {setting tap frequencies} {
     return $out
 }
 
+# The trim goes on past its mean-ratio bound here, so that a corner beyond
+# it still shows every figure; the channel bench holds the mean to the
+# bound as a row of its own, and every other failure of the trim stops.
 proc ::fixture::trim {} {
-    return [trim::run ::fixture::amplitudes ::fixture::apply $::trim::constants]
+    set result [trim::run ::fixture::amplitudes ::fixture::apply $::trim::constants 1]
+    if {![dict get $result within_bound]} {
+        note [format "trim: mean state ratio %.3f dB beyond the bound, carried on" [dict get $result mean_ratio_db]]
+    }
+    return $result
 }
 
 # Per-setting figures over the band, on the delay tap
@@ -370,7 +377,7 @@ proc ::fixture::noise_figure {} {
 # cascode sit in the terminator but belong to the output stage.
 proc ::fixture::noise_block {name} {
     switch -regexp -- $name {
-        {xchannel\.xterm\.x(mt6|mc6)\.} { return output }
+        {xchannel\.xterm\.x(mt6|mc6)_[0-9]+\.} { return output }
         {xchannel\.x(tap[0-9]|sum)\.} { return output }
         {xchannel\.xlna\.|xchannel\.xlin\.|xchannel\.xlpeak\.} { return lna }
         {xchannel\.x(cell[0-9]|term|link[0-9]|sec[0-9][ab])\.} { return cells }

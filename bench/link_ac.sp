@@ -51,9 +51,10 @@ XRsum   vdd   sumx  0     sky130_fd_pr__res_high_po_5p73 l=1.5
 .control
 set num_threads=1
 op
-let gm2  = @m.xn.xm2.msky130_fd_pr__nfet_01v8[gm]
-let gmb2 = @m.xn.xm2.msky130_fd_pr__nfet_01v8[gmbs]
-let gds2 = @m.xn.xm2.msky130_fd_pr__nfet_01v8[gds]
+* XM2_1 is one group of M2's 21 fingers, m of them (layout/annotate.tcl)
+let gm2  = 21*@m.xn.xm2_1.msky130_fd_pr__nfet_01v8[gm]/@m.xn.xm2_1.msky130_fd_pr__nfet_01v8[m]
+let gmb2 = 21*@m.xn.xm2_1.msky130_fd_pr__nfet_01v8[gmbs]/@m.xn.xm2_1.msky130_fd_pr__nfet_01v8[m]
+let gds2 = 21*@m.xn.xm2_1.msky130_fd_pr__nfet_01v8[gds]/@m.xn.xm2_1.msky130_fd_pr__nfet_01v8[m]
 set gm2 = $&gm2
 set gmb2 = $&gmb2
 set gds2 = $&gds2

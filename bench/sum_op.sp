@@ -59,8 +59,9 @@ foreach selected 6 0
     alter vsel0 dc = $vh
   end
   op
-  let m_c6  = abs(@m.xterm.xmc6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xterm.xmc6.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let m_t6  = abs(@m.xterm.xmt6.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xterm.xmt6.msky130_fd_pr__nfet_01v8[vdsat])
+  * first finger group of tap 6 and its cascode (layout/annotate.tcl)
+  let m_c6  = abs(@m.xterm.xmc6_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xterm.xmc6_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let m_t6  = abs(@m.xterm.xmt6_1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xterm.xmt6_1.msky130_fd_pr__nfet_01v8[vdsat])
   let m_mf  = abs(@m.xsum.xmf.msky130_fd_pr__nfet_01v8[vds])       - abs(@m.xsum.xmf.msky130_fd_pr__nfet_01v8[vdsat])
   let m_msk = abs(@m.xsum.xmsk.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xsum.xmsk.msky130_fd_pr__nfet_01v8[vdsat])
   if $selected = 6

@@ -4,14 +4,16 @@
 
 source [file join $root bench fixture.tcl]
 
-# Output noise densities as ngspice prints them after .noise, in V/sqrt(Hz).
-# Powers: cell 6's M1 4, terminator's M2 1, tap 6 (in the terminator) 9,
-# summing load 1, LNA input 4, bias 1 (all x 1e-18); source 16 and load 25.
+# Output noise densities as ngspice prints them after .noise, in V/sqrt(Hz),
+# with the drawn leaves' finger groups (XMt6_1, XMt6_2, ...). Powers: cell
+# 6's M1 4, terminator's M2 1, tap 6 (in the terminator) 8 and 1, summing
+# load 1, LNA input 4, bias 1 (all x 1e-18); source 16 and load 25.
 set ::noise_lines {
-    {onoise_m.xchannel.xcell6.xm1.msky130_fd_pr__nfet_01v8 = 2.000000e-09}
-    {onoise_m.xchannel.xcell6.xm1.msky130_fd_pr__nfet_01v8_id = 1.900000e-09}
-    {onoise_m.xchannel.xterm.xm2.msky130_fd_pr__nfet_01v8 = 1.000000e-09}
-    {onoise_m.xchannel.xterm.xmt6.msky130_fd_pr__nfet_01v8 = 3.000000e-09}
+    {onoise_m.xchannel.xcell6.xm1_1.msky130_fd_pr__nfet_01v8 = 2.000000e-09}
+    {onoise_m.xchannel.xcell6.xm1_1.msky130_fd_pr__nfet_01v8_id = 1.900000e-09}
+    {onoise_m.xchannel.xterm.xm2_1.msky130_fd_pr__nfet_01v8 = 1.000000e-09}
+    {onoise_m.xchannel.xterm.xmt6_1.msky130_fd_pr__nfet_01v8 = 2.8284271247462e-09}
+    {onoise_m.xchannel.xterm.xmt6_2.msky130_fd_pr__nfet_01v8 = 1.000000e-09}
     {onoise_r.xchannel.xsum.xrsum.x0.rbody = 1.000000e-09}
     {onoise_m.xchannel.xlna.xmin.msky130_fd_pr__nfet_01v8 = 2.000000e-09}
     {onoise_m.xchannel.xbias.xm1.msky130_fd_pr__nfet_01v8 = 1.000000e-09}
@@ -39,7 +41,7 @@ harness::case noise_shares_either_order {
 }
 
 harness::case noise_shares_garbled_fails {
-    set lines [lreplace $::noise_lines 0 0 {onoise_m.xchannel.xcell6.xm1.msky130_fd_pr__nfet_01v8 = nan}]
+    set lines [lreplace $::noise_lines 0 0 {onoise_m.xchannel.xcell6.xm1_1.msky130_fd_pr__nfet_01v8 = nan}]
     harness::fails {fixture::noise_powers $lines} "*not*" "nan density"
     harness::fails {fixture::noise_powers {{no noise here}}} "*no contributions*" "nothing printed"
     harness::fails {fixture::block_shares {} 0} "*not positive*" "zero added power"

@@ -174,6 +174,22 @@ harness::case trim_common_ratio_error_beyond_bound_fails {
     harness::fails {trim::run ::synth::measure ::synth::apply $constants} "*mean state ratio*" "common 30 % error"
 }
 
+# A bench's trim goes on past the bound and says so: the same six cells keep
+# their nominal words, and the mean that the bound refused comes back. The
+# gain target is this channel's own level at code 8, which its gain step
+# can reach.
+harness::case trim_common_ratio_error_past_bound_reported {
+    ::synth::reset [lrepeat 6 31.2e-3]
+    set level [expr {20 * log10([lindex [::synth::measure 12 6 {4e9}] 0])}]
+    set result [trim::run ::synth::measure ::synth::apply [dict replace $constants gain_db $level] 1]
+    harness::equal [dict get $result within_bound] 0 "within bound"
+    harness::equal [dict get $result ratio] {16 16 16 16 16 16} "ratio words"
+    if {[dict get $result mean_ratio_db] > -0.25} {
+        error "mean state ratio [dict get $result mean_ratio_db] dB, expected below -0.25 dB"
+    }
+    harness::near [dict get $result mean_ratio_db] $::trim::nominal_mean_db 1e-12 "mean left for the bench"
+}
+
 # The node poles and the Cgs term are in every measurement; the ratio divides
 # the poles out and the target, the six cells' mean r_k at the same corner,
 # carries the Cgs tilt, so a 5 % low cell lands near 16 - 0.05 * 64 = 12.8

@@ -38,6 +38,7 @@ namespace eval ::trim {
     variable centre 4e9
     variable delay_tap 6
     variable state {}
+    variable nominal_mean_db {}
 }
 
 # ===========================================================================
@@ -147,9 +148,13 @@ proc ::trim::evaluate_gain {measure apply target code} {
 #             the nominal ratio word (t0 is their difference); reported only
 #   gain_db   |S21(setting 12, 4 GHz)| target in dB
 # Returns dict: ratio {codes} gain code ratio_error_db {..} tilt_db {..}
-# gain_error_db e target_db {..}. Raises an error, with no codes returned, on
-# any failure.
-proc ::trim::run {measure apply constants} {
+# gain_error_db e target_db {..} mean_ratio_db m within_bound 0|1. Raises an
+# error, with no codes returned, on any failure. The six cells' mean state
+# ratio at the nominal words is left in nominal_mean_db once measured,
+# failure or not. past_bound 1 is for benches, which report the mean against
+# its bound as a figure of their own: the search then goes on past the
+# bound, toward the six cells' mean, and within_bound says which it was.
+proc ::trim::run {measure apply constants {past_bound 0}} {
     variable cells
     variable ratio_codes
     variable gain_codes
@@ -158,7 +163,9 @@ proc ::trim::run {measure apply constants} {
     variable ratio_window
     variable mean_ratio_bound_db
     variable state
+    variable nominal_mean_db
 
+    set nominal_mean_db {}
     foreach key {ratio_db gain_db} {
         if {![dict exists $constants $key]} {
             error "trim: constant $key is missing"
@@ -179,7 +186,9 @@ proc ::trim::run {measure apply constants} {
                          [expr {[lindex $targets 1] + $high / $cells}]]
     }
     set mean [expr {([lindex $targets 0] + [lindex $targets 1]) / 2.0}]
-    if {abs($mean) > $mean_ratio_bound_db} {
+    set nominal_mean_db $mean
+    set within [expr {abs($mean) <= $mean_ratio_bound_db}]
+    if {!$within && !$past_bound} {
         error "trim: the six cells' mean state ratio is [format %.3f $mean] dB at nominal words, beyond\
                +/-$mean_ratio_bound_db dB: a common ratio error that no per-cell code can mend"
     }
@@ -208,5 +217,5 @@ proc ::trim::run {measure apply constants} {
 
     return [dict create ratio [dict get $state ratio] gain [dict get $state gain] \
                 ratio_error_db $errors tilt_db $tilts gain_error_db $residual \
-                target_db $targets]
+                target_db $targets mean_ratio_db $mean within_bound $within]
 }
