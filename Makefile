@@ -110,12 +110,13 @@ curves-beam: build
 	tclsh model/plot_beam.tcl $(BEAM_OUT)/spec/model/tt/beam_pattern.txt doc/beam_pattern.png tt
 
 # Crossed corners, outside CI: each block's shortest bench once, and the
-# whole channel at slow transistors on the high supply
+# channel and pulse benches at slow transistors on the high supply
 CROSSED = ss_hot_rclow,ss_hot_high,ff_hot_low,ff_cold_rchigh,sf_typ,fs_typ
 crossed: build
 	signoff sim bench/crossed.toml apcell_ac link_ac cell_op servo_loop lna_ac lna_op lna_loop sum_op startup bias_loop \
 	    --corner $(CROSSED) -j 8 --out build/crossed
 	signoff sim bench/crossed.toml channel --corner ss_hot_high --samples 0 --out build/crossed/channel
+	signoff sim bench/crossed.toml pulse --corner ss_hot_high --samples 0 --out build/crossed/pulse
 
 # ---- sign-off ----
 signoff: build

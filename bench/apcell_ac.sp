@@ -13,9 +13,9 @@
 * with the degeneration, from the devices' small-signal currents at 4 GHz,
 * at codes 0, 16 and 31.
 
-.param llink = 3.35n
-.param l24   = 0.36n
-.param l12   = 0.17n
+.param llink = 3.22n
+.param l24   = 0.286n
+.param l12   = 0.132n
 
 * ---------------------------------------------------------------------------
 * Supply, stimulus and bias

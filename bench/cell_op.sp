@@ -13,9 +13,9 @@
 * 200 ns transient started at the operating point, so a lost operating
 * point cannot pass as a current.
 
-.param llink = 3.35n
-.param l24   = 0.36n
-.param l12   = 0.17n
+.param llink = 3.22n
+.param l24   = 0.286n
+.param l12   = 0.132n
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and controls

@@ -7,9 +7,9 @@
 * carries a tap's input. The transfer is the current into the next cell
 * over the current into lin; group delay is the phase step over +/-10 MHz.
 
-.param llink = 3.35n
-.param l24   = 0.36n
-.param l12   = 0.17n
+.param llink = 3.22n
+.param l24   = 0.286n
+.param l12   = 0.132n
 
 * ---------------------------------------------------------------------------
 * Supply, stimulus and bias

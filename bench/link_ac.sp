@@ -10,9 +10,9 @@
 * into lin (0 V probe) is printed too. Group delay is the phase step over
 * +/-10 MHz. Ideal 50 uA bias; real taps, on for the terminator.
 
-.param llink = 3.35n
-.param l24   = 0.36n
-.param l12   = 0.17n
+.param llink = 3.22n
+.param l24   = 0.286n
+.param l12   = 0.132n
 
 * ---------------------------------------------------------------------------
 * Supply, bias and stimulus

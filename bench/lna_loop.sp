@@ -12,9 +12,9 @@
 * ---- coils and codes --------------------------------------------------------
 .param lin_l  = 10n
 .param lpk_l  = 12n
-.param link_l = 3.35n
-.param l24    = 0.36n
-.param l12    = 0.17n
+.param link_l = 3.22n
+.param l24    = 0.286n
+.param l12    = 0.132n
 .param code   = 0
 .param bit0   = {floor(code/1) - 2*floor(code/2)}
 .param bit1   = {floor(code/2) - 2*floor(code/4)}

@@ -13,9 +13,9 @@ namespace eval ::model {
     # wire loads, as every block deck does.
     variable l_in    10n
     variable l_peak  12n
-    variable l_link  3.35n
-    variable l_24    0.36n
-    variable l_12    0.17n
+    variable l_link  3.22n
+    variable l_24    0.286n
+    variable l_12    0.132n
     variable w_gate  8f
     variable w_source 5f
     variable w_sum   20f

@@ -9,9 +9,9 @@
 * 24 ps section in circuit. Each word's T goes to wordN.txt in the run
 * folder ($SIGNOFF_DIR), where the post script reads its margins.
 
-.param llink = 3.35n
-.param l24   = 0.36n
-.param l12   = 0.17n
+.param llink = 3.22n
+.param l24   = 0.286n
+.param l12   = 0.132n
 .param word  = 16
 .param bit0  = {floor(word/1)  - 2*floor(word/2)}
 .param bit1  = {floor(word/2)  - 2*floor(word/4)}

@@ -6,7 +6,7 @@
 * and its current into the kit's 150 ohm summing resistor is read by a 0 V
 * probe. The figure is that current over the current into lin.
 
-.param llink = 3.35n
+.param llink = 3.22n
 
 Vdd     vdd   0     {vdd}
 Vsrc    src   0     dc 0 ac 1

@@ -4,7 +4,7 @@
 
 .subckt apcell lin dout gtap s1 s2 d12 d24 t0 t1 t2 t3 t4 ib servo servo_in vdd vss
 
-* Sized for L24 = 0.383 nH, L12 = 0.182 nH and a 3.8 nH link coil, all Q = 10.
+* Sized for L24 = 0.286 nH, L12 = 0.132 nH and a 3.22 nH link coil, all Q = 10.
 * M1 and M2 run at one current density, so their gm ratio is their finger
 * ratio at every corner. Every bias current follows ib.
 
@@ -102,21 +102,25 @@ XM3         i        vn3      n3       vss      sky130_fd_pr__nfet_01v8        w
 XR3a        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise
 XR3b        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 2
 XR3c        n3       vss      vss               sky130_fd_pr__res_high_po_5p73 l=2.951                                                     $ degeneration, M3 noise, strip 3
-XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=16 l=16 m=4                                               $ k = Cg / (Cg + Cgg + gate wiring), about 0.9
+XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w=15 l=15 m=4                                               $ k = Cg / (Cg + Cgg + gate wiring), about 0.89: sets the common ratio with the arm-0 degeneration
 
 * ---------------------------------------------------------------------------
 * Common-source half and switched degeneration
 * ---------------------------------------------------------------------------
-* One switch is on in each state and all three are the same size, so Ron
-* is common to every state. The li1 level resistors (small temperature
-* coefficient) pad states 0 and 12 up to the coils' fixed ESR.
+* One switch is on in each state and all three are the same size. Ron is
+* not common to the states all the same: the state-24 arm bypasses L12 in
+* parallel with its 3 ohm of reactance, so that state sees about half of
+* Ron's swing over the corners (0.73 to 1.63 ohm here) while state 0 sees
+* all of it. The switches are wide to keep that swing small, and the
+* sections are sized with their junctions. The li1 level resistors (small
+* temperature coefficient) set the three states' levels.
 XM1         cd       gtap     s1       vss      sky130_fd_pr__nfet_01v8        w=130    l=0.15 nf=52 ad=18.85  as=19.57  pd=145.1 ps=150.7 $ gm1 = 28 mS at 2.7 mA
 XMcas       dout     vcas     cd       vss      sky130_fd_pr__nfet_01v8_lvt    w=60     l=0.15 nf=24 ad=8.7    as=9.425  pd=66.96 ps=72.54 $ lvt cascode, dout high-Z
-XSzero      s1       gzero    azero    vss      sky130_fd_pr__nfet_01v8        w=440    l=0.15 nf=88 ad=63.8   as=65.25  pd=465.5 ps=476.1 $ state 0, 1.7 ohm on
-Rlevel0     azero    vss                        sky130_fd_pr__res_generic_l1   w=10 l=0.45                                                 $ state 0 level, set against the drawn s1 load
-XS12        s1       g12      a12      vss      sky130_fd_pr__nfet_01v8        w=440    l=0.15 nf=88 ad=63.8   as=65.25  pd=465.5 ps=476.1 $ state 12, L24 shorted
-Rlevel12    a12      s2                         sky130_fd_pr__res_generic_l1   w=10 l=0.32                                                 $ state 12 level
-XS24        s2       g24      a24      vss      sky130_fd_pr__nfet_01v8        w=440    l=0.15 nf=88 ad=63.8   as=65.25  pd=465.5 ps=476.1 $ state 24, L12 shorted
+XSzero      s1       gzero    azero    vss      sky130_fd_pr__nfet_01v8        w=660    l=0.15 nf=132 ad=95.7  as=97.2   pd=698.3 ps=708.9 $ state 0, 1.2 ohm on
+Rlevel0     azero    vss                        sky130_fd_pr__res_generic_l1   w=10 l=0.48                                                 $ state 0 level
+XS12        s1       g12      a12      vss      sky130_fd_pr__nfet_01v8        w=660    l=0.15 nf=132 ad=95.7  as=97.2   pd=698.3 ps=708.9 $ state 12, L24 shorted
+Rlevel12    a12      s2                         sky130_fd_pr__res_generic_l1   w=10 l=0.40                                                 $ state 12 level
+XS24        s2       g24      a24      vss      sky130_fd_pr__nfet_01v8        w=660    l=0.15 nf=132 ad=95.7  as=97.2   pd=698.3 ps=708.9 $ state 24, L12 shorted
 Rlevel24    a24      vss                        sky130_fd_pr__res_generic_l1   w=10 l=0.75                                                 $ state 24 level, cancels the Cgs step
 
 * ---------------------------------------------------------------------------

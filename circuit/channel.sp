@@ -7,9 +7,9 @@
 * ---- coils ----------------------------------------------------------------
 .param l_in    = 10n     $ input shunt coil, tunes Min's input capacitance
 .param l_peak  = 12n     $ LNA shunt peaking, Rlna node against the RC node
-.param l_link  = 3.35n   $ link coil, between delay flatness and loss with the drawn loads
-.param l_24    = 0.36n   $ 24 ps section, with the switch capacitance
-.param l_12    = 0.17n   $ 12 ps section, with the switch capacitance
+.param l_link  = 3.22n   $ link coil, between the pulse at ss_cold and the output noise share at ss_hot
+.param l_24    = 0.286n   $ 24 ps section, with the switch capacitance
+.param l_12    = 0.132n   $ 12 ps section, with the switch capacitance
 
 .subckt channel rfin rfout rref vdd vddbuf vss
 + code0 code1 code2 code3 tap0 tap1 tap2 g0 g1 g2 g3

@@ -282,3 +282,9 @@ now covers it.
      - degrades the NF fallback
      - Tap 6 keeps M1's size; the cells are not scaled yet.
      - bench ``link_ac``; signoff/pending (NF).
+   * - DR25
+     - Drawn fingers: state 24 sees half of Ron's corner swing, so slow
+       corners lift it; trim bound missed.
+     - blocks S21 spread, trim
+     - Switches of 132 fingers.
+     - row ``trim_mean_ratio``; ``make crossed`` at ss, 1.98 V, 85 C.

@@ -214,7 +214,7 @@ foreach device $schematic_mos {
                        [dict get $raw a$drain] [dict get $raw a$source] [dict get $raw p$drain] [dict get $raw p$source]]
         dict incr shapes $shape
         set width [expr {$width + [dict get $finger w]}]
-        if {$width >= 0.99 * [dict get $device w]} break
+        if {$width > [dict get $device w] - 0.5 * [dict get $finger w]} break
     }
     if {![near $width [dict get $device w]]} {
         fail "$extracted: fingers of [format %.4g $width] um for [dict get $device w] um of '[dict get $device line]'"

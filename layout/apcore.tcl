@@ -20,11 +20,13 @@ proc core::apcore_width {device w nf} {
 }
 
 # Share of each diffusion column under first metal, in percent, from the
-# end the column leaves by. At 80 a switch's two sides couple 59 fF instead
-# of 73 fF, and the local interconnect left bare adds an estimated 0.05 ohm
-# to its 1.7 ohm.
+# end the column leaves by. At 80 a switch's two sides couple a fifth less
+# than at 100, and the local interconnect left bare adds an estimated 3 %
+# to its Ron.
+# A state switch is 132 fingers of 5 um, as the schematic's.
 namespace eval core {
     variable cover 80
+    variable switch_fingers 132
 }
 
 # An NMOS row from core::row with its first device's diffusion at (left,
@@ -332,7 +334,7 @@ proc core::apcore_stack {xcentre} {
 
 proc core::apcore_arm {group input node return gate name l x0 ytop gext} {
     set n sky130_fd_pr__nfet_01v8
-    set width [expr {[apcore_width $n 5 88] + 3.0}]
+    set width [expr {[apcore_width $n 5 $core::switch_fingers] + 3.0}]
     set x1 [expr {$x0 + $width}]
     set yedge [expr {$ytop - 8.6}]
     set yres [expr {$yedge - 4.2}]
@@ -341,7 +343,7 @@ proc core::apcore_arm {group input node return gate name l x0 ytop gext} {
 
     # ---- switch and its strip ----
     set core::group ""
-    set spec [list x$group $n 5 0.15 88 $gate [apcore_nets $node $input 88]]
+    set spec [list x$group $n 5 0.15 $core::switch_fingers $gate [apcore_nets $node $input $core::switch_fingers]]
     set sw [lindex [apcore_row $group [expr {$x0 + 1.5}] $yedge 0 [list $spec]] 0]
     tap_strip p vss [expr {$x0 + 0.5}] [expr {$x1 - 0.5}] [expr {$yedge - 1.0}]
     set heights [apcore_gate_lines $sw $gate [expr {$x0 - $gext}] $x1]
@@ -456,7 +458,7 @@ proc core::apcore {} {
     set core::top apcore
 
     # ---- floorplan, in um ----
-    set width [expr {[apcore_width sky130_fd_pr__nfet_01v8 5 88] + 3.0}]
+    set width [expr {[apcore_width sky130_fd_pr__nfet_01v8 5 $core::switch_fingers] + 3.0}]
     set x0    9.0
     set x12   [expr {$x0 + $width + 3.5}]
     set xend  [expr {$x12 + $width}]
@@ -481,8 +483,8 @@ proc core::apcore {} {
     set core::group ""
 
     # ---- arms ----
-    set arm0  [apcore_arm arm0  s1 azero vss gzero Rlevel0  0.45 $x0  $s1top 0.98]
-    set arm12 [apcore_arm arm12 s1 a12   s2  g12   Rlevel12 0.32 $x12 $s1top 2.48]
+    set arm0  [apcore_arm arm0  s1 azero vss gzero Rlevel0  0.48 $x0  $s1top 0.98]
+    set arm12 [apcore_arm arm12 s1 a12   s2  g12   Rlevel12 0.40 $x12 $s1top 2.48]
     set arm24 [apcore_arm arm24 s2 a24   vss g24   Rlevel24 0.75 $x12 [dict get $arm12 yreturn] 1.48]
 
     # ---- s2: arm 12's return to a riser at the right ----

@@ -155,7 +155,7 @@ proc core::apin_isolated {holes nets y1 y2} {
 # M3's drain track. The devices sit at the top so that their nets climb
 # little to the assembly's tracks.
 
-proc core::apin {{section apin} {cg 16}} {
+proc core::apin {{section apin} {cg 15}} {
     file delete -force $section.mag
     load $section
     set core::top $section

@@ -5,13 +5,13 @@
 # terminator and taps extracted, at the nominal ratio words (16). Ratio levels
 # at tt (reported only). Gain at setting 12, 4 GHz, gain code 14, by corner;
 # the target is the lowest:
-#   tt                                         11.307 dB
-#   ss_cold                                     6.067 dB
-#   ss_hot                                      7.117 dB
-#   ff_cold                                    16.038 dB
+#   tt                                         11.088 dB
+#   ss_cold                                     5.843 dB
+#   ss_hot                                      7.043 dB
+#   ff_cold                                    15.524 dB
 # Do not edit by hand.
 
 set ::trim::constants [dict create \
-    ratio_db {-0.0086 0.0941} \
-    tilt_db  0.1027 \
-    gain_db  6.067]
+    ratio_db {-0.0171 0.1353} \
+    tilt_db  0.1524 \
+    gain_db  5.843]

@@ -39,8 +39,8 @@ The tables below hold every row of the specification and the project's rows at e
 written from the sign-off's own tables by `doc/characteristics.tcl` (the datasheet, doc/datasheet.md,
 carries the same tables). They are taken after the production trim at each corner unless the row says
 otherwise. The cells, the terminator and the taps are simulated from their drawn layout: the cell and the
-terminator as their schematic devices with Magic's extracted capacitance (section 6), the taps from
-Magic's netlist. The LNA, the bias block, the output stage and the decode logic are schematics, and the
+terminator finger by finger as Magic draws them, with Magic's extracted capacitance (section 6), the taps
+from Magic's netlist. The LNA, the bias block, the output stage and the decode logic are schematics, and the
 coils are lumped models. The netlist column says which: extracted where the bench holds only drawn leaves
 and kit devices (with the lumped coils), schematic where it holds none, mixed for the whole channel and the
 benches that pair a drawn leaf with the bias block or the output stage, model for the Verilog-A channel
@@ -183,8 +183,8 @@ section are the terminator's too.
 
 | leaf | sections, left to right | size (um) | area (um2) |
 |---|---|---|---|
-| apcell | bias and trim DAC (apbias), input node with Cc and Cg (apin), common-source half with the state switches (apcore), load legs and servo (apload) | 919.0 x 162.4 | 149190 |
-| term | apbias (word tied at code 16), apin with Cg of 22 um units (apterm), tap 6 (termtap) | 705.9 x 104.3 | 73620 |
+| apcell | bias and trim DAC (apbias), input node with Cc and Cg (apin), common-source half with the state switches (apcore), load legs and servo (apload) | 959.1 x 162.4 | 155718 |
+| term | apbias (word tied at code 16), apin with Cg of 22 um units (apterm), tap 6 (termtap) | 705.9 x 104.3 | 73621 |
 | tap | one section | 83.6 x 34.3 | 2867 |
 
 Matched devices are interdigitated with dummies at the row ends: M1 with its replica (ABA) and the
@@ -193,35 +193,38 @@ section in one row, the PMOS feed and cascode-bias mirrors, Pdac with Psink and 
 Pleg1 diode. M2 and its replica each sit in an isolated p-well in one deep n-well, since their bodies are
 on their sources, so M1 and M2 are matched by their replicas and not by interdigitation.
 
-The three switch arms of a cell (switch, level resistor and return) are drawn alike, and the script
-prints each arm's squares of metal and vias, since the extraction carries no wire resistance. From
-`make build` of commit 7525e6f:
+The three switch arms of a cell (a 132-finger switch, level resistor and return) are drawn alike, and the
+script prints each arm's squares of metal and vias, since the extraction carries no wire resistance. From
+`make build` of commit COMMIT:
 
 | arm | metal1 | metal2 | metal3 | metal4 | via1 | via2 | via3 |
 |---|---|---|---|---|---|---|---|
-| state 0 | 14.3 | 1132.6 | 53.1 | 53.1 | 210 | 347 | 975 |
-| state 12 | 14.3 | 1132.5 | 53.1 | 53.1 | 210 | 347 | 975 |
-| state 24 | 14.3 | 1133.2 | 53.1 | 53.1 | 210 | 347 | 975 |
+| state 0 | 14.3 | 1685.8 | 77.8 | 77.8 | 298 | 479 | 1443 |
+| state 12 | 14.3 | 1685.7 | 77.8 | 77.8 | 298 | 479 | 1443 |
+| state 24 | 14.3 | 1686.3 | 77.8 | 77.8 | 298 | 479 | 1443 |
 
-The benches read operating points of the cells' devices by their schematic names, which Magic's own
-netlist renumbers, so the cell and the terminator are simulated as their schematic devices with every
-capacitor of Magic's extraction on them (`layout/annotate.tcl`, `make annotate`), together with the
-junction of each isolated p-well to its deep n-well, which Magic does not extract; it is taken from the
-kit's pw2dn diode at node i's reverse bias at tt (1.3 V). signoff checks that this netlist matches the
-schematic and holds Magic's capacitance. The tap is simulated from Magic's netlist. The extracted wiring on
-the cell's RF nodes (commit 7525e6f), against the estimates that the schematic carried before the layout:
+The cell and the terminator are simulated as Magic draws their transistors, one device a finger with
+Magic's junction areas, because the kit's body network is fixed per instance and does not scale with a
+merged device's finger count. Each finger takes its schematic device's name with an index (XM1_1, XM1_2,
+and so on), so that the benches can probe operating points by name, and fingers of one device with the
+same junction areas are one instance with m equal to their count, which ngspice solves as that many
+fingers in parallel. Every capacitor of Magic's extraction is kept (`layout/annotate.tcl`, `make
+annotate`), together with the junction of each isolated p-well to its deep n-well, which Magic does not
+extract; it is taken from the kit's pw2dn diode at node i's reverse bias at tt (1.3 V). signoff checks that
+this netlist matches the schematic and holds Magic's capacitance. The tap is simulated from Magic's
+netlist. The extracted wiring on the cell's RF nodes (commit COMMIT), against the estimates that the
+schematic carried before the layout:
 
 | net | extracted wiring (fF) | largest parts | estimate before (fF) |
 |---|---|---|---|
-| i (M2's source, Cc and Cg bottom plates) | 116, and Cc and Cg fringe 195 and 86 | vss 53, vdd 33 (well junction 30), d2 12.5 | 80 |
-| gtap (M1's gate) | 52, and Cg fringe 86 | vss 36, s1 6.4, cd 5.8 | 5 |
-| dout | 67 | vss 21.6, vdd 14.9, cd 8.8, d2 4.8 | 10 |
-| s1 | 203 | azero 58.7, a12 58.7, vss 32.7, cd 19.1 | 5 |
-| s2 | 94 | a24 58.7, vss 16.6, g24 12.8 | 5 |
+| i (M2's source, Cc and Cg bottom plates) | 114, and Cc and Cg fringe 195 and 76 | vss 52, vdd 33 (well junction 30), d2 12.5 | 80 |
+| gtap (M1's gate) | 53, and Cg fringe 76 | vss 38, s1 6.4, cd 5.8 | 5 |
+| dout | 71 | vss 24.4, vdd 15.9, cd 8.8, d2 4.8 | 10 |
+| s1 | 281 | azero 87.9, a12 87.9, vss 39.2, cd 19.1, g12 19.0 | 5 |
+| s2 | 132 | a24 87.9, g24 19.0, vss 18.4 | 5 |
 
-With these loads the link coil moved from 3.8 to 3.35 nH, the state sections from 0.383 and 0.182 nH to
-0.36 and 0.17 nH, the state-0 level resistor from 0.83 to 0.45 um, and the terminator's Cg to four 22 um
-units (doc/failures.md).
+The link coil (3.35 nH), the state sections (0.286 and 0.132 nH), the level resistors and the cell's Cg
+(four 15 um units; the terminator's four 22 um units) are set on these loads and the drawn fingers.
 
 ## 7. Repository
 

@@ -27,8 +27,8 @@ The block diagram below shows the signal path.
 ```
 
 The coils are lumped models with a Q of 10 at 4 GHz and stay outside the drawn core. The six cells, the
-terminator with tap 6 and the taps are drawn in Magic and simulated from their extraction; the LNA, the
-bias block, the output stage and the decode are schematics.
+terminator with tap 6 and the taps are drawn in Magic and simulated from their extraction, one device a
+drawn finger; the LNA, the bias block, the output stage and the decode are schematics.
 
 ## 2. Pins
 

@@ -365,6 +365,28 @@ Each entry names what failed, its cause and the fix.
   so that tap 6's gate takes more of its node (k about 0.94, 0.2 dB more signal over tap 6's own noise),
   and the link at 3.35 nH: 3.86 ps and 14.8 %, each within its limit by a small margin (CI run of
   commit 7525e6f).
+- **State levels on the drawn fingers.** The benches simulated each 88-finger state switch as one BSIM4
+  instance, and the kit's nfet (rbodymod = 1) gives every instance the same fixed body resistors whatever
+  its finger count: one switch held off showed 274 fF behind 11.7 ohm at tt, where its 88 drawn fingers
+  show 278 fF behind 0.28 ohm. The state levels had been balanced on that loss. Finger by finger, every
+  24 ps state stood 0.3 dB above its 0 ps state at the slow corners: S21 spread 1.86 and 2.14 dB at
+  ss_cold and ss_hot, the trim's mean state ratio 0.31 and 0.33 dB against its 0.25 dB bound, and a full
+  scale of 166.6 ps against 165.6 ps at ss, 1.98 V, 85 C (`signoff sim` of the channel bench, commit
+  cacd094). The six cells' mean state ratio ran from -0.06 dB (ff_cold) to 0.33 dB (ss_hot). Cause: Ron
+  (1.09 to 2.44 ohm over the corners for 440 um) is not common to the states. The arm of state 24
+  bypasses L12 in parallel with the coil's 4 ohm, so that state sees about half of Ron's swing while
+  state 0 sees all of it, and every slow corner (high Ron) lifts state 24 against state 0. Tried, with
+  the coils and resistors altered in one ngspice process over the five corners: the state-0 resistor
+  0.3 ohm down, the state-24 resistor 0.3 to 0.6 ohm up, and the state-24 level moved into a resistor
+  in series with L24. Each moved the corners alike or by more at ff_cold, and left them 0.40 to 0.47 dB
+  apart. A Ron held over the corners (emulated by offsetting the arms' resistors at each corner) narrowed
+  them to 0.27 dB, but a gate level that holds Ron from the bias block reached only 2.5 to 3 ohm at
+  1.62 V, where state 24 follows its arm even less. Switches of 176 fingers narrowed the corners to
+  0.19 dB but raised the group delay variation of setting 12 to 15.3 % at ss_hot (drawn, sections at
+  0.255 and 0.118 nH). Fix: switches of 132 fingers (Ron 0.73 to 1.63 ohm), the sections at 0.286 and
+  0.132 nH for their larger junctions, the state-0 and state-12 level resistors at 0.48 and 0.40 um, and
+  Cg at four 15 um units, since the smaller Ron took the common ratio in state 0 up by 1.6 % (2.015 to
+  2.052 at 16 um; 14.4 um overshot to 1.970 at ss_cold). Figures in README section 2.
 
 ## Control block
 
