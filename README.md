@@ -48,7 +48,7 @@ and logic for the control block's RTL and routed netlist. The status is signoff'
 Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C.
 
 <!-- run begin -->
-The tables below come from the clean-clone run of .ci/run on commit bc7426d (exit 0, 1631 s after install on an 8-core machine).
+The tables below come from the clean-clone run of .ci/run on commit af545ce (exit 0, 2573 s after install on an 8-core machine that other simulations shared for part of the run).
 <!-- run end -->
 
 The specification's rows:
@@ -56,26 +56,26 @@ The specification's rows:
 <!-- specification begin -->
 | row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| every setting's group delay at 4 GHz within 4 ps of the line through that corner's settings 0 and 12 | at most 4 | 0.653 | 0.961 | 1.30 | 0.319 | ps | mixed | met on the schematic |
-| group delay of setting 12 less that of setting 0, at 4 GHz: 144 ps within 15% | at least 122.4, at most 165.6 | 144.3 | 141.1 | 143.8 | 141.5 | ps | mixed | met on the schematic |
-| worst setting's port-to-port group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 15 | 4.34 | 4.25 | 4.97 | 4.16 | % | mixed | met on the schematic |
-| S21 at 4 GHz, highest less lowest over the 13 settings | at most 1.5 | 0.325 | 0.979 | 1.18 | 0.949 | dB | mixed | met on the schematic |
-| standard deviation over fixed-seed mismatch of setting 12 less setting 0 at 4 GHz, at the nominal trim codes | at most 3 | 1.09 |  |  |  | ps | mixed | met on the schematic |
-| input reflection, worst over 3.1 to 4.8 GHz and over the 13 settings | at most -10 | -21.04 | -15.96 | -20.75 | -20.58 | dB | mixed | met on the schematic |
-| noise figure at 4 GHz on setting 12, estimated from .noise | at most 10 | 16.55 | 15.03 | 16.41 | 15.53 | dB | mixed | missed on the schematic |
-| mean supply power from a transient, output buffer excluded | at most 100 | 66.39 |  |  |  | mW | mixed | met on the schematic |
-| a Gaussian pulse centred at 4 GHz through every setting lands within 4 ps of the line through settings 0 and 12 | at most 4 | 0.735 |  |  |  | ps | mixed | met on the schematic |
-| a Gaussian pulse centred at 4 GHz through the channel lands within 4 ps of each setting's AC group delay | at most 4 | 3.24 | 3.86 | 3.66 | 2.79 | ps | mixed | met on the schematic |
+| every setting's group delay at 4 GHz within 4 ps of the line through that corner's settings 0 and 12 | at most 4 | 1.41 | 1.41 | 2.19 | 1.03 | ps | mixed | met on the schematic |
+| group delay of setting 12 less that of setting 0, at 4 GHz: 144 ps within 15% | at least 122.4, at most 165.6 | 146.7 | 145.8 | 154.0 | 137.5 | ps | mixed | met on the schematic |
+| worst setting's port-to-port group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 15 | 7.54 | 7.50 | 9.52 | 6.41 | % | mixed | met on the schematic |
+| S21 at 4 GHz, highest less lowest over the 13 settings | at most 1.5 | 0.359 | 0.979 | 1.03 | 0.648 | dB | mixed | met on the schematic |
+| standard deviation over fixed-seed mismatch of setting 12 less setting 0 at 4 GHz, at the nominal trim codes | at most 3 | 0.887 |  |  |  | ps | mixed | met on the schematic |
+| input reflection, worst over 3.1 to 4.8 GHz and over the 13 settings | at most -10 | -21.04 | -15.96 | -20.71 | -20.59 | dB | mixed | met on the schematic |
+| noise figure at 4 GHz on setting 12, estimated from .noise | at most 10 | 16.89 | 15.19 | 17.11 | 16.00 | dB | mixed | missed on the schematic |
+| mean supply power from a transient, output buffer excluded | at most 100 | 66.68 |  |  |  | mW | mixed | met on the schematic |
+| a Gaussian pulse centred at 4 GHz through every setting lands within 4 ps of the line through settings 0 and 12 | at most 4 | 1.51 |  |  |  | ps | mixed | met on the schematic |
+| a Gaussian pulse centred at 4 GHz through the channel lands within 4 ps of each setting's AC group delay | at most 4 | 3.29 | 3.83 | 3.53 | 3.03 | ps | mixed | met on the schematic |
 | from a supply ramp, fast and slow, the bias currents reach and stay within 1% of their final values | at most 5 | 0.00 to 0.942 | 0.00 to 0.990 | 0.00 to 0.965 | 0.00 to 0.918 | us | schematic | met on the schematic |
 | the constant-gm core's positive loop gain, largest magnitude over 1 kHz to 20 GHz | at most -3 | -7.91 to -7.49 | -7.85 to -6.87 | -7.76 to -7.38 | -8.11 to -7.63 | dB | schematic | met on the schematic |
-| the Verilog-A channel model against the transistors, group delay of setting 12 at 4 GHz, same corner and trim | at most 3 | 0.930 | 1.86 | 1.43 | 0.728 | ps | model | met on the schematic |
+| the Verilog-A channel model against the transistors, group delay of setting 12 at 4 GHz, same corner and trim | at most 3 | 0.596 | 1.76 | 1.49 | 0.280 | ps | model | met on the schematic |
 | failed checks of the self-checking bench around the channel's behavioural model | at most 0 | 0.00 |  |  |  |  | logic | met |
 | output bits unknown after reset | at most 0 | 0.00 |  |  |  |  | logic | met |
 | routing, DRC and antenna violations of the routed logic | at most 0 | 0.00 |  |  |  |  | logic | met |
 | worst setup slack at the slow corner with a 5% derate | at least 0 | 5.78 |  |  |  | ns | logic | met |
 | worst hold slack at the fast corner with a 5% derate | at least 0 | 0.393 |  |  |  | ns | logic | met |
-| input-referred 1 dB compression at 4 GHz | at least -12 | -32.72 |  |  |  | dBm | mixed | missed on the schematic (stretch) |
-| four-channel array gain from the model at 46 degrees with a 48 ps progressive step, worst over 3.1 to 4.8 GHz | at least 5.5, at most 6.5 | 5.99 | 5.96 | 5.91 | 5.97 | dB | model | met on the schematic (stretch) |
+| input-referred 1 dB compression at 4 GHz | at least -12 | -32.08 |  |  |  | dBm | mixed | missed on the schematic (stretch) |
+| four-channel array gain from the model at 46 degrees with a 48 ps progressive step, worst over 3.1 to 4.8 GHz | at least 5.5, at most 6.5 | 5.75 | 5.69 | 5.64 | 5.69 | dB | model | met on the schematic (stretch) |
 <!-- specification end -->
 
 The project's rows, from the design review's findings (doc/design_review.rst):
@@ -83,25 +83,26 @@ The project's rows, from the design review's findings (doc/design_review.rst):
 <!-- project begin -->
 | row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| DR16: S21 spread of the trimmed channel in every one of five mismatch samples | at most 1.5 | 0.106 to 0.600 |  |  |  | dB | mixed | met on the schematic |
-| DR16: distance from the line of the trimmed channel in every one of five mismatch samples | at most 4 | 0.865 to 1.05 |  |  |  | ps | mixed | met on the schematic |
-| DR19: a Gaussian pulse centred at 4 GHz, 10 dB below the input P1dB, lands within 4 ps of the AC group delay of settings 0, 6 and 12 | at most 4 | 3.40 |  |  |  | ps | mixed | met on the schematic |
-| DR1: phase of M1's gate against the M2-source node at 3.1 GHz | at most 2 | 0.318 | 0.275 | 0.309 | 0.330 | deg | extracted | met on the schematic |
-| DR1: phase of M1's gate against the M2-source node at 4.8 GHz | at most 2 | 0.322 | 0.276 | 0.329 | 0.302 | deg | extracted | met on the schematic |
-| DR3: LNA current gain into cell 1 at 4 GHz, gain code 8 | at least 20 | 17.13 | 16.83 | 14.56 | 19.41 | dB | schematic | missed on the schematic |
-| DR5, DR12: a cell's three states within 0.1 dB at 4 GHz, nominal ratio word | at most 0.1 | 0.037 | 0.105 | 0.211 | 0.310 | dB | extracted | missed on the schematic |
-| DR7: smallest Vds - Vdsat of a cell's signal devices at ratio words 0 and 31 | at least 0 | 0.119 | 0.093 | 0.016 | 0.168 | V | mixed | met on the schematic |
+| DR16: S21 spread of the trimmed channel in every one of five mismatch samples | at most 1.5 | 0.240 to 0.476 |  |  |  | dB | mixed | met on the schematic |
+| DR16: distance from the line of the trimmed channel in every one of five mismatch samples | at most 4 | 1.32 to 1.83 |  |  |  | ps | mixed | met on the schematic |
+| DR19: a Gaussian pulse centred at 4 GHz, 10 dB below the input P1dB, lands within 4 ps of the AC group delay of settings 0, 6 and 12 | at most 4 | 3.78 |  |  |  | ps | mixed | met on the schematic |
+| DR1: phase of M1's gate against the M2-source node at 3.1 GHz | at most 2 | 0.351 | 0.305 | 0.340 | 0.367 | deg | extracted | met on the schematic |
+| DR1: phase of M1's gate against the M2-source node at 4.8 GHz | at most 2 | 0.361 | 0.311 | 0.369 | 0.341 | deg | extracted | met on the schematic |
+| DR3: LNA current gain into cell 1 at 4 GHz, gain code 8 | at least 20 | 17.12 | 16.82 | 14.55 | 19.41 | dB | schematic | missed on the schematic |
+| DR5, DR12: a cell's three states within 0.1 dB at 4 GHz, nominal ratio word | at most 0.1 | 0.030 | 0.084 | 0.184 | 0.248 | dB | extracted | missed on the schematic |
+| DR7: smallest Vds - Vdsat of a cell's signal devices at ratio words 0 and 31 | at least 0 | 0.119 | 0.095 | 0.013 | 0.167 | V | mixed | met on the schematic |
 | DR7: smallest Vds - Vdsat of the LNA's devices over every gain code | at least 0 | 0.256 | 0.210 | 0.210 | 0.275 | V | schematic | met on the schematic |
-| DR11: loss of a link from a cell's drain node to the next M2 at 4 GHz | at most 0.5 | 2.84 | 2.31 | 3.91 | 2.09 | dB | extracted | missed on the schematic |
-| DR11: a link's group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 4 | 9.07 | 12.09 | 10.99 | 9.30 | % | extracted | missed on the schematic |
-| DR17: phase margin of the LNA output's level loop, worst over the 16 gain codes | at least 45 | 74.02 | 63.37 | 79.87 | 70.36 | deg | schematic | met on the schematic |
-| DR17: gain margin of the LNA output's level loop, worst over the 16 gain codes | at least 10 | 74.18 | 74.90 | 76.83 | 71.59 | dB | schematic | met on the schematic |
-| DR17: phase margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 45 | 55.97 | 65.59 | 69.32 | 49.78 | deg | extracted | met on the schematic |
-| DR17: gain margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 10 | 16.15 | 17.76 | 21.06 | 14.22 | dB | extracted | met on the schematic |
-| DR14: tap 6, taps 0 to 5, the summing load and the follower as a share of the added output noise, 4 GHz, setting 12 | at most 15 | 11.93 | 13.41 | 14.95 | 9.08 | % | mixed | met on the schematic |
-| DR15: the common gm ratio at the nominal word, within 2 % of the all-pass point | at least 1.96, at most 2.04 | 2.00 | 1.98 | 2.01 | 2.03 |  | extracted | met on the schematic |
-| DR15, DR22: the state ratio r_k at 3.1 and 4.8 GHz at the nominal word, largest magnitude | at most 0.05 | 0.066 | 0.110 | 0.216 | 0.389 | dB | extracted | missed on the schematic |
-| DR21: smallest Vds - Vdsat of tap 6, its cascode, the follower and its sink, with tap 6 and with tap 0 selected | at least 0 | 0.184 | 0.152 | 0.153 | 0.234 | V | mixed | met on the schematic |
+| DR11: loss of a link from a cell's drain node to the next M2 at 4 GHz | at most 0.5 | 2.89 | 2.40 | 4.00 | 2.10 | dB | extracted | missed on the schematic |
+| DR11: a link's group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 4 | 9.16 | 9.42 | 11.11 | 7.24 | % | extracted | missed on the schematic |
+| DR17: phase margin of the LNA output's level loop, worst over the 16 gain codes | at least 45 | 74.03 | 63.37 | 79.88 | 70.36 | deg | schematic | met on the schematic |
+| DR17: gain margin of the LNA output's level loop, worst over the 16 gain codes | at least 10 | 74.30 | 75.02 | 76.95 | 71.69 | dB | schematic | met on the schematic |
+| DR17: phase margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 45 | 56.37 | 66.35 | 69.47 | 50.86 | deg | extracted | met on the schematic |
+| DR17: gain margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 10 | 16.08 | 17.46 | 20.86 | 14.34 | dB | extracted | met on the schematic |
+| DR14: tap 6, taps 0 to 5, the summing load and the follower as a share of the added output noise, 4 GHz, setting 12 | at most 15 | 11.79 | 13.34 | 14.85 | 9.08 | % | mixed | met on the schematic |
+| DR15: the common gm ratio at the nominal word, within 2 % of the all-pass point | at least 1.96, at most 2.04 | 2.00 | 1.99 | 2.02 | 2.02 |  | extracted | met on the schematic |
+| DR15, DR22: the state ratio r_k at 3.1 and 4.8 GHz at the nominal word, largest magnitude | at most 0.05 | 0.068 | 0.087 | 0.185 | 0.326 | dB | extracted | missed on the schematic |
+| the six cells' mean state ratio at the nominal ratio words, within the production trim's bound | at least -0.25, at most 0.25 | 0.059 | 0.160 | 0.136 | -0.097 | dB | mixed | met on the schematic |
+| DR21: smallest Vds - Vdsat of tap 6, its cascode, the follower and its sink, with tap 6 and with tap 0 selected | at least 0 | 0.184 | 0.152 | 0.153 | 0.233 | V | mixed | met on the schematic |
 | outputs off their rail at nine samples: load pulses, code moved while load is low, invalid code and tap, reset to setting 0 and tap 6 | at most 0 | 0.00 | 0.00 | 0.00 | 0.00 |  | schematic | met on the schematic |
 <!-- project end -->
 
@@ -111,8 +112,8 @@ Each drawn leaf alone (`signoff/core.toml`):
 | row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | tap transconductance into the summing load at 4 GHz, extracted | at least 2.6, at most 4.7 | 3.45 | 3.56 | 2.92 | 3.99 | mS | extracted | met |
-| a cell's 24 ps state step at 4 GHz, alone between its links, extracted | at least 19, at most 27 | 22.35 | 24.53 | 21.43 | 23.74 | ps | extracted | met |
-| terminator's current gain from lin into the summing load at 4 GHz, extracted | at least 0.9, at most 4.5 | 3.06 | 3.22 | 2.03 | 3.99 | dB | extracted | met |
+| a cell's 24 ps state step at 4 GHz, alone between its links, extracted | at least 19, at most 27 | 22.74 | 25.56 | 22.94 | 23.25 | ps | extracted | met |
+| terminator's current gain from lin into the summing load at 4 GHz, extracted | at least 0.9, at most 4.5 | 3.08 | 3.23 | 2.04 | 4.01 | dB | extracted | met |
 <!-- leaves end -->
 
 The trim's codes at each corner:
@@ -120,16 +121,16 @@ The trim's codes at each corner:
 <!-- trim begin -->
 | corner | ratio words, cells 1 to 6 | gain code | mean state ratio (dB) |
 |---|---|---|---|
-| tt | 16 16 16 16 16 16 | 8 | 0.043 |
-| ss_cold | 16 16 16 16 16 16 | 14 | 0.143 |
-| ss_hot | 16 16 16 16 16 17 | 13 | 0.149 |
-| ff_cold | 17 16 16 16 16 16 | 3 | -0.163 |
+| tt | 17 16 16 16 16 16 | 8 | 0.059 |
+| ss_cold | 16 16 16 16 16 16 | 14 | 0.160 |
+| ss_hot | 16 16 16 16 16 16 | 12 | 0.136 |
+| ff_cold | 17 16 16 16 16 16 | 3 | -0.097 |
 <!-- trim end -->
 
-The gain target, 6.1 dB at setting 12 and 4 GHz, is the lowest gain that the four corners reach at gain
-code 14 (`make characterise`). The channel's delay at setting 0 is 434.5 ps at tt. The added noise at tt
-splits 6.3 % LNA, 81.8 % cells with their links and 11.9 % output stage: the last cells dominate, because
-each drawn link loses 2.1 to 3.9 dB before the next cell adds its own noise. The control block is judged on
+The gain target, 5.8 dB at setting 12 and 4 GHz, is the lowest gain that the four corners reach at gain
+code 14 (`make characterise`). The channel's delay at setting 0 is 431.8 ps at tt. The added noise at tt
+splits 5.8 % LNA, 82.4 % cells with their links and 11.8 % output stage: the last cells dominate, because
+each drawn link loses 2.1 to 4.0 dB before the next cell adds its own noise. The control block is judged on
 its own (logic bench, reset test, OpenROAD flow, transistor-level transient at every corner); the channel
 netlist that every channel figure above comes from still holds the bare decode (section 8).
 
@@ -162,16 +163,25 @@ none; OpenVAF and OpenROAD come with the machine, and `.ci/run` stops if either 
 
 ## 5. Crossed corners
 
-Each block's shortest bench ran once, outside CI, at the crossings that the ranges allow (`make crossed` on
-commit c8b18cf, with the cell, terminator and taps extracted): ss at 85 C and 1.62 V with passives low, ff
-at 85 C and 1.62 V, ff at -40 C and 1.98 V with passives high, and sf and fs at 27 C and 1.8 V. Every block
-worked there: the smallest headroom of a cell device was 0.023 V and of the LNA 0.134 V (ss, 85 C, passives
-low), the summing node kept 0.096 V, the servo's phase margin was at least 50.5 degrees and the LNA loop's
-72.6 degrees, the bias started within 1.05 us and its loop gain stayed at most -7.2 dB. One project row
-missed beyond the locked corners: the common gm ratio read 1.910 at ss, 85 C with low passives, 2.065 at
-ff, 85 C, 1.62 V, 2.056 at ff, -40 C with high passives, 2.067 at sf and 1.942 at fs, against 1.96 to 2.04
-(doc/failures.md). The rows already pending read worst at ss, 85 C with low passives: LNA gain 12.9 dB,
-state levels 0.47 dB, link loss 4.2 dB and state ratio 0.57 dB; link flatness 10.5 % at ff, 85 C, 1.62 V.
+Each block's shortest bench ran once, outside CI, at the crossings that the ranges allow (`make crossed`'s
+block benches on commit af545ce, with the cell, terminator and taps extracted): ss at 85 C and 1.62 V with
+passives low, ss at 85 C and 1.98 V with passives high, ff at 85 C and 1.62 V, ff at -40 C and 1.98 V with
+passives high, and sf and fs at 27 C and 1.8 V. Every block worked there: the smallest headroom of a cell
+device was 0.020 V and of the LNA 0.134 V (ss, 85 C, passives low), the summing node kept 0.096 V, the
+servo's phase margin was at least 51.6 degrees and the LNA loop's 72.7 degrees, the bias started within
+1.05 us and its loop gain stayed at most -7.2 dB. One project row missed beyond the locked corners: the
+common gm ratio read 1.913 at ss, 85 C with low passives, 2.073 at ff, 85 C, 1.62 V, 2.052 at ff, -40 C
+with high passives, 2.069 at sf and 1.943 at fs, against 1.96 to 2.04 (doc/failures.md). The rows already
+pending read worst at ss, 85 C with low passives: LNA gain 12.9 dB, state levels 0.41 dB, link loss
+4.3 dB and state ratio 0.57 dB; link flatness 12.4 % at ss, 85 C, 1.98 V.
+
+The channel and pulse benches ran once at ss, 1.98 V, 85 C with high passives (corner ss_hot_high of
+`bench/crossed.toml`; `signoff sim` on the netlists of commit af545ce, the cells, terminator and taps
+extracted). The trim
+completes there with a mean state ratio of 0.069 dB, and every delay row holds: full scale 160.3 ps,
+distance from the line 1.92 ps, group delay variation 9.65 %, S21 spread 0.58 dB, pulse within 3.08 ps of
+the AC group delay and 1.99 ps of the line. S11 reads -23.3 dB, the power 89.8 mW at 1.98 V, and the
+noise figure 18.2 dB (signoff/pending).
 
 ## 6. Drawn core
 
@@ -195,7 +205,7 @@ on their sources, so M1 and M2 are matched by their replicas and not by interdig
 
 The three switch arms of a cell (a 132-finger switch, level resistor and return) are drawn alike, and the
 script prints each arm's squares of metal and vias, since the extraction carries no wire resistance. From
-`make build` of commit COMMIT:
+`make build` of commit af545ce:
 
 | arm | metal1 | metal2 | metal3 | metal4 | via1 | via2 | via3 |
 |---|---|---|---|---|---|---|---|
@@ -212,7 +222,7 @@ fingers in parallel. Every capacitor of Magic's extraction is kept (`layout/anno
 annotate`), together with the junction of each isolated p-well to its deep n-well, which Magic does not
 extract; it is taken from the kit's pw2dn diode at node i's reverse bias at tt (1.3 V). signoff checks that
 this netlist matches the schematic and holds Magic's capacitance. The tap is simulated from Magic's
-netlist. The extracted wiring on the cell's RF nodes (commit COMMIT), against the estimates that the
+netlist. The extracted wiring on the cell's RF nodes (commit af545ce), against the estimates that the
 schematic carried before the layout:
 
 | net | extracted wiring (fF) | largest parts | estimate before (fF) |
@@ -223,7 +233,7 @@ schematic carried before the layout:
 | s1 | 281 | azero 87.9, a12 87.9, vss 39.2, cd 19.1, g12 19.0 | 5 |
 | s2 | 132 | a24 87.9, g24 19.0, vss 18.4 | 5 |
 
-The link coil (3.35 nH), the state sections (0.286 and 0.132 nH), the level resistors and the cell's Cg
+The link coil (3.22 nH), the state sections (0.286 and 0.132 nH), the level resistors and the cell's Cg
 (four 15 um units; the terminator's four 22 um units) are set on these loads and the drawn fingers.
 
 ## 7. Repository
@@ -246,13 +256,13 @@ The link coil (3.35 nH), the state sections (0.286 and 0.132 nH), the level resi
 ## 8. Status
 
 `signoff/pending` lists every row that is not met, with its measured figure and reason, and every part
-that is not done. The noise figure misses by 5.0 to 6.6 dB on the drawn cells after four recorded attempts
+that is not done. The noise figure misses by 5.2 to 7.1 dB on the drawn cells after four recorded attempts
 on the schematic, and the project rows on the LNA's current gain, the state levels, the state ratio and the
 link loss and flatness stand with their recorded attempts (doc/failures.md, and `out_of_reach` in
 `signoff/tobttd.toml`). The control block is not yet instanced in the channel: with the kit's latch cells
 in the channel netlist, ngspice's noise analysis reports a wrong gain, traced to the kit's
 special_pfet_01v8_hvt devices, which the cell netlists give no drain or source squares (doc/failures.md).
-The whole of `.ci/run` on a clean clone of commit bc7426d took 1631 s after install on 8 cores; a run of
-commit f807553 with the same figures took 1854 s, so a run's time moves by a few minutes from one to the
-next. The pulse bench's 13 transients at each corner and the trims of the fifteen trimmed runs take most
-of it.
+The whole of `.ci/run` on a clean clone of commit af545ce took 2573 s after install on 8 cores, which other
+simulations shared for its first 12 and last 5 minutes; earlier designs' runs on an otherwise idle machine
+took 1631 to 1854 s. The pulse bench's 13 transients at each corner, the trims of the fifteen trimmed runs
+and one mismatch sample whose operating points fall back to gmin stepping take most of it.

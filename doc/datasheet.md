@@ -79,7 +79,7 @@ The corners of the characteristics below are tt (1.8 V, 27 C), ss_cold (1.62 V, 
 ## 4. Electrical characteristics
 
 <!-- run begin -->
-The tables below come from the clean-clone run of .ci/run on commit bc7426d (exit 0, 1631 s after install on an 8-core machine).
+The tables below come from the clean-clone run of .ci/run on commit af545ce (exit 0, 2573 s after install on an 8-core machine that other simulations shared for part of the run).
 <!-- run end -->
 Every figure is taken after the production trim at its corner unless the row says otherwise. The netlist
 column says what ran: extracted where the bench holds only drawn leaves, kit devices and the lumped coils;
@@ -98,26 +98,26 @@ envelope peak instead, or sent at a few millivolts, the pulse lands more than 4 
 <!-- specification begin -->
 | row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| every setting's group delay at 4 GHz within 4 ps of the line through that corner's settings 0 and 12 | at most 4 | 0.653 | 0.961 | 1.30 | 0.319 | ps | mixed | met on the schematic |
-| group delay of setting 12 less that of setting 0, at 4 GHz: 144 ps within 15% | at least 122.4, at most 165.6 | 144.3 | 141.1 | 143.8 | 141.5 | ps | mixed | met on the schematic |
-| worst setting's port-to-port group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 15 | 4.34 | 4.25 | 4.97 | 4.16 | % | mixed | met on the schematic |
-| S21 at 4 GHz, highest less lowest over the 13 settings | at most 1.5 | 0.325 | 0.979 | 1.18 | 0.949 | dB | mixed | met on the schematic |
-| standard deviation over fixed-seed mismatch of setting 12 less setting 0 at 4 GHz, at the nominal trim codes | at most 3 | 1.09 |  |  |  | ps | mixed | met on the schematic |
-| input reflection, worst over 3.1 to 4.8 GHz and over the 13 settings | at most -10 | -21.04 | -15.96 | -20.75 | -20.58 | dB | mixed | met on the schematic |
-| noise figure at 4 GHz on setting 12, estimated from .noise | at most 10 | 16.55 | 15.03 | 16.41 | 15.53 | dB | mixed | missed on the schematic |
-| mean supply power from a transient, output buffer excluded | at most 100 | 66.39 |  |  |  | mW | mixed | met on the schematic |
-| a Gaussian pulse centred at 4 GHz through every setting lands within 4 ps of the line through settings 0 and 12 | at most 4 | 0.735 |  |  |  | ps | mixed | met on the schematic |
-| a Gaussian pulse centred at 4 GHz through the channel lands within 4 ps of each setting's AC group delay | at most 4 | 3.24 | 3.86 | 3.66 | 2.79 | ps | mixed | met on the schematic |
+| every setting's group delay at 4 GHz within 4 ps of the line through that corner's settings 0 and 12 | at most 4 | 1.41 | 1.41 | 2.19 | 1.03 | ps | mixed | met on the schematic |
+| group delay of setting 12 less that of setting 0, at 4 GHz: 144 ps within 15% | at least 122.4, at most 165.6 | 146.7 | 145.8 | 154.0 | 137.5 | ps | mixed | met on the schematic |
+| worst setting's port-to-port group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 15 | 7.54 | 7.50 | 9.52 | 6.41 | % | mixed | met on the schematic |
+| S21 at 4 GHz, highest less lowest over the 13 settings | at most 1.5 | 0.359 | 0.979 | 1.03 | 0.648 | dB | mixed | met on the schematic |
+| standard deviation over fixed-seed mismatch of setting 12 less setting 0 at 4 GHz, at the nominal trim codes | at most 3 | 0.887 |  |  |  | ps | mixed | met on the schematic |
+| input reflection, worst over 3.1 to 4.8 GHz and over the 13 settings | at most -10 | -21.04 | -15.96 | -20.71 | -20.59 | dB | mixed | met on the schematic |
+| noise figure at 4 GHz on setting 12, estimated from .noise | at most 10 | 16.89 | 15.19 | 17.11 | 16.00 | dB | mixed | missed on the schematic |
+| mean supply power from a transient, output buffer excluded | at most 100 | 66.68 |  |  |  | mW | mixed | met on the schematic |
+| a Gaussian pulse centred at 4 GHz through every setting lands within 4 ps of the line through settings 0 and 12 | at most 4 | 1.51 |  |  |  | ps | mixed | met on the schematic |
+| a Gaussian pulse centred at 4 GHz through the channel lands within 4 ps of each setting's AC group delay | at most 4 | 3.29 | 3.83 | 3.53 | 3.03 | ps | mixed | met on the schematic |
 | from a supply ramp, fast and slow, the bias currents reach and stay within 1% of their final values | at most 5 | 0.00 to 0.942 | 0.00 to 0.990 | 0.00 to 0.965 | 0.00 to 0.918 | us | schematic | met on the schematic |
 | the constant-gm core's positive loop gain, largest magnitude over 1 kHz to 20 GHz | at most -3 | -7.91 to -7.49 | -7.85 to -6.87 | -7.76 to -7.38 | -8.11 to -7.63 | dB | schematic | met on the schematic |
-| the Verilog-A channel model against the transistors, group delay of setting 12 at 4 GHz, same corner and trim | at most 3 | 0.930 | 1.86 | 1.43 | 0.728 | ps | model | met on the schematic |
+| the Verilog-A channel model against the transistors, group delay of setting 12 at 4 GHz, same corner and trim | at most 3 | 0.596 | 1.76 | 1.49 | 0.280 | ps | model | met on the schematic |
 | failed checks of the self-checking bench around the channel's behavioural model | at most 0 | 0.00 |  |  |  |  | logic | met |
 | output bits unknown after reset | at most 0 | 0.00 |  |  |  |  | logic | met |
 | routing, DRC and antenna violations of the routed logic | at most 0 | 0.00 |  |  |  |  | logic | met |
 | worst setup slack at the slow corner with a 5% derate | at least 0 | 5.78 |  |  |  | ns | logic | met |
 | worst hold slack at the fast corner with a 5% derate | at least 0 | 0.393 |  |  |  | ns | logic | met |
-| input-referred 1 dB compression at 4 GHz | at least -12 | -32.72 |  |  |  | dBm | mixed | missed on the schematic (stretch) |
-| four-channel array gain from the model at 46 degrees with a 48 ps progressive step, worst over 3.1 to 4.8 GHz | at least 5.5, at most 6.5 | 5.99 | 5.96 | 5.91 | 5.97 | dB | model | met on the schematic (stretch) |
+| input-referred 1 dB compression at 4 GHz | at least -12 | -32.08 |  |  |  | dBm | mixed | missed on the schematic (stretch) |
+| four-channel array gain from the model at 46 degrees with a 48 ps progressive step, worst over 3.1 to 4.8 GHz | at least 5.5, at most 6.5 | 5.75 | 5.69 | 5.64 | 5.69 | dB | model | met on the schematic (stretch) |
 <!-- specification end -->
 
 The project's own rows hold the design review's findings (doc/design_review.rst).
@@ -125,25 +125,26 @@ The project's own rows hold the design review's findings (doc/design_review.rst)
 <!-- project begin -->
 | row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| DR16: S21 spread of the trimmed channel in every one of five mismatch samples | at most 1.5 | 0.106 to 0.600 |  |  |  | dB | mixed | met on the schematic |
-| DR16: distance from the line of the trimmed channel in every one of five mismatch samples | at most 4 | 0.865 to 1.05 |  |  |  | ps | mixed | met on the schematic |
-| DR19: a Gaussian pulse centred at 4 GHz, 10 dB below the input P1dB, lands within 4 ps of the AC group delay of settings 0, 6 and 12 | at most 4 | 3.40 |  |  |  | ps | mixed | met on the schematic |
-| DR1: phase of M1's gate against the M2-source node at 3.1 GHz | at most 2 | 0.318 | 0.275 | 0.309 | 0.330 | deg | extracted | met on the schematic |
-| DR1: phase of M1's gate against the M2-source node at 4.8 GHz | at most 2 | 0.322 | 0.276 | 0.329 | 0.302 | deg | extracted | met on the schematic |
-| DR3: LNA current gain into cell 1 at 4 GHz, gain code 8 | at least 20 | 17.13 | 16.83 | 14.56 | 19.41 | dB | schematic | missed on the schematic |
-| DR5, DR12: a cell's three states within 0.1 dB at 4 GHz, nominal ratio word | at most 0.1 | 0.037 | 0.105 | 0.211 | 0.310 | dB | extracted | missed on the schematic |
-| DR7: smallest Vds - Vdsat of a cell's signal devices at ratio words 0 and 31 | at least 0 | 0.119 | 0.093 | 0.016 | 0.168 | V | mixed | met on the schematic |
+| DR16: S21 spread of the trimmed channel in every one of five mismatch samples | at most 1.5 | 0.240 to 0.476 |  |  |  | dB | mixed | met on the schematic |
+| DR16: distance from the line of the trimmed channel in every one of five mismatch samples | at most 4 | 1.32 to 1.83 |  |  |  | ps | mixed | met on the schematic |
+| DR19: a Gaussian pulse centred at 4 GHz, 10 dB below the input P1dB, lands within 4 ps of the AC group delay of settings 0, 6 and 12 | at most 4 | 3.78 |  |  |  | ps | mixed | met on the schematic |
+| DR1: phase of M1's gate against the M2-source node at 3.1 GHz | at most 2 | 0.351 | 0.305 | 0.340 | 0.367 | deg | extracted | met on the schematic |
+| DR1: phase of M1's gate against the M2-source node at 4.8 GHz | at most 2 | 0.361 | 0.311 | 0.369 | 0.341 | deg | extracted | met on the schematic |
+| DR3: LNA current gain into cell 1 at 4 GHz, gain code 8 | at least 20 | 17.12 | 16.82 | 14.55 | 19.41 | dB | schematic | missed on the schematic |
+| DR5, DR12: a cell's three states within 0.1 dB at 4 GHz, nominal ratio word | at most 0.1 | 0.030 | 0.084 | 0.184 | 0.248 | dB | extracted | missed on the schematic |
+| DR7: smallest Vds - Vdsat of a cell's signal devices at ratio words 0 and 31 | at least 0 | 0.119 | 0.095 | 0.013 | 0.167 | V | mixed | met on the schematic |
 | DR7: smallest Vds - Vdsat of the LNA's devices over every gain code | at least 0 | 0.256 | 0.210 | 0.210 | 0.275 | V | schematic | met on the schematic |
-| DR11: loss of a link from a cell's drain node to the next M2 at 4 GHz | at most 0.5 | 2.84 | 2.31 | 3.91 | 2.09 | dB | extracted | missed on the schematic |
-| DR11: a link's group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 4 | 9.07 | 12.09 | 10.99 | 9.30 | % | extracted | missed on the schematic |
-| DR17: phase margin of the LNA output's level loop, worst over the 16 gain codes | at least 45 | 74.02 | 63.37 | 79.87 | 70.36 | deg | schematic | met on the schematic |
-| DR17: gain margin of the LNA output's level loop, worst over the 16 gain codes | at least 10 | 74.18 | 74.90 | 76.83 | 71.59 | dB | schematic | met on the schematic |
-| DR17: phase margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 45 | 55.97 | 65.59 | 69.32 | 49.78 | deg | extracted | met on the schematic |
-| DR17: gain margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 10 | 16.15 | 17.76 | 21.06 | 14.22 | dB | extracted | met on the schematic |
-| DR14: tap 6, taps 0 to 5, the summing load and the follower as a share of the added output noise, 4 GHz, setting 12 | at most 15 | 11.93 | 13.41 | 14.95 | 9.08 | % | mixed | met on the schematic |
-| DR15: the common gm ratio at the nominal word, within 2 % of the all-pass point | at least 1.96, at most 2.04 | 2.00 | 1.98 | 2.01 | 2.03 |  | extracted | met on the schematic |
-| DR15, DR22: the state ratio r_k at 3.1 and 4.8 GHz at the nominal word, largest magnitude | at most 0.05 | 0.066 | 0.110 | 0.216 | 0.389 | dB | extracted | missed on the schematic |
-| DR21: smallest Vds - Vdsat of tap 6, its cascode, the follower and its sink, with tap 6 and with tap 0 selected | at least 0 | 0.184 | 0.152 | 0.153 | 0.234 | V | mixed | met on the schematic |
+| DR11: loss of a link from a cell's drain node to the next M2 at 4 GHz | at most 0.5 | 2.89 | 2.40 | 4.00 | 2.10 | dB | extracted | missed on the schematic |
+| DR11: a link's group delay, (max - min) / mean over 3.1 to 4.8 GHz | at most 4 | 9.16 | 9.42 | 11.11 | 7.24 | % | extracted | missed on the schematic |
+| DR17: phase margin of the LNA output's level loop, worst over the 16 gain codes | at least 45 | 74.03 | 63.37 | 79.88 | 70.36 | deg | schematic | met on the schematic |
+| DR17: gain margin of the LNA output's level loop, worst over the 16 gain codes | at least 10 | 74.30 | 75.02 | 76.95 | 71.69 | dB | schematic | met on the schematic |
+| DR17: phase margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 45 | 56.37 | 66.35 | 69.47 | 50.86 | deg | extracted | met on the schematic |
+| DR17: gain margin of a cell's dout servo, worst over ratio words 0, 16 and 31 | at least 10 | 16.08 | 17.46 | 20.86 | 14.34 | dB | extracted | met on the schematic |
+| DR14: tap 6, taps 0 to 5, the summing load and the follower as a share of the added output noise, 4 GHz, setting 12 | at most 15 | 11.79 | 13.34 | 14.85 | 9.08 | % | mixed | met on the schematic |
+| DR15: the common gm ratio at the nominal word, within 2 % of the all-pass point | at least 1.96, at most 2.04 | 2.00 | 1.99 | 2.02 | 2.02 |  | extracted | met on the schematic |
+| DR15, DR22: the state ratio r_k at 3.1 and 4.8 GHz at the nominal word, largest magnitude | at most 0.05 | 0.068 | 0.087 | 0.185 | 0.326 | dB | extracted | missed on the schematic |
+| the six cells' mean state ratio at the nominal ratio words, within the production trim's bound | at least -0.25, at most 0.25 | 0.059 | 0.160 | 0.136 | -0.097 | dB | mixed | met on the schematic |
+| DR21: smallest Vds - Vdsat of tap 6, its cascode, the follower and its sink, with tap 6 and with tap 0 selected | at least 0 | 0.184 | 0.152 | 0.153 | 0.233 | V | mixed | met on the schematic |
 | outputs off their rail at nine samples: load pulses, code moved while load is low, invalid code and tap, reset to setting 0 and tap 6 | at most 0 | 0.00 | 0.00 | 0.00 | 0.00 |  | schematic | met on the schematic |
 <!-- project end -->
 
@@ -153,8 +154,8 @@ Each drawn leaf is also held alone, on its extraction.
 | row | limit | tt | ss_cold | ss_hot | ff_cold | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | tap transconductance into the summing load at 4 GHz, extracted | at least 2.6, at most 4.7 | 3.45 | 3.56 | 2.92 | 3.99 | mS | extracted | met |
-| a cell's 24 ps state step at 4 GHz, alone between its links, extracted | at least 19, at most 27 | 22.35 | 24.53 | 21.43 | 23.74 | ps | extracted | met |
-| terminator's current gain from lin into the summing load at 4 GHz, extracted | at least 0.9, at most 4.5 | 3.06 | 3.22 | 2.03 | 3.99 | dB | extracted | met |
+| a cell's 24 ps state step at 4 GHz, alone between its links, extracted | at least 19, at most 27 | 22.74 | 25.56 | 22.94 | 23.25 | ps | extracted | met |
+| terminator's current gain from lin into the summing load at 4 GHz, extracted | at least 0.9, at most 4.5 | 3.08 | 3.23 | 2.04 | 4.01 | dB | extracted | met |
 <!-- leaves end -->
 
 ## 5. Trim
@@ -165,17 +166,17 @@ taken. For each cell k it reads the state ratio r_k, the channel's |S21| at sett
 searched so that r_k meets the mean of the six cells' ratios at the nominal word (16), which removes the
 cells' mismatch and leaves the common gm ratio to the bias. The trim fails when a word lands more than four
 codes from 16, or when the six cells' mean ratio lies beyond 0.25 dB (a common error that no word can mend).
-The 4-bit gain code is then searched so that |S21| at setting 12 and 4 GHz meets the target of 6.1 dB.
+The 4-bit gain code is then searched so that |S21| at setting 12 and 4 GHz meets the target of 5.8 dB.
 
 The codes found at each corner are listed below.
 
 <!-- trim begin -->
 | corner | ratio words, cells 1 to 6 | gain code | mean state ratio (dB) |
 |---|---|---|---|
-| tt | 16 16 16 16 16 16 | 8 | 0.043 |
-| ss_cold | 16 16 16 16 16 16 | 14 | 0.143 |
-| ss_hot | 16 16 16 16 16 17 | 13 | 0.149 |
-| ff_cold | 17 16 16 16 16 16 | 3 | -0.163 |
+| tt | 17 16 16 16 16 16 | 8 | 0.059 |
+| ss_cold | 16 16 16 16 16 16 | 14 | 0.160 |
+| ss_hot | 16 16 16 16 16 16 | 12 | 0.136 |
+| ff_cold | 17 16 16 16 16 16 | 3 | -0.097 |
 <!-- trim end -->
 
 ## 6. Typical curves
@@ -204,7 +205,7 @@ few millivolts, the pulse lands more than 4 ps late.
 
 ![S11 of settings 0 and 12](s11.png)
 
-The layout of the drawn leaves is shown below (`make plot`). The cell is 919.0 by 162.4 um, the terminator
+The layout of the drawn leaves is shown below (`make plot`). The cell is 959.1 by 162.4 um, the terminator
 with tap 6 is 705.9 by 104.3 um and a tap is 83.6 by 34.3 um.
 
 ![All-pass cell](apcell_layout.png)
@@ -221,19 +222,20 @@ the first to receive at +46 degrees (`make curves-beam` on commit aa9973f, model
 ![Beam pattern of four channels at a 48 ps step](beam_pattern.png)
 
 The fitted values of the main parameters at tt are listed below (model bench at tt, in the same run as
-section 4; every cell carries the same values there because every ratio word is 16). The sections of tap 6
-and the follower fit a pole and a zero that cancel below the band, so only their gain at 4 GHz is given.
+section 4; the cell rows are those of cell 2, whose ratio word is 16, as are those of cells 3 to 6). The
+sections of tap 6 and the follower fit a pole and a zero that cancel below the band, so only their gain at
+4 GHz is given.
 
 | parameter | value | from |
 |---|---|---|
 | LNA transconductance at 4 GHz | 0.140 S | LNA into link 1 |
 | LNA sections, poles and zeros | 2.64 and 4.72 GHz, 2.83 and 11.1 GHz | LNA into link 1 |
 | LNA output node | 1.36 mS, 148 fF | LNA into link 1 |
-| link coil and its series resistance | 3.35 nH, 8.4 ohm | coil model |
-| cell transconductance at 4 GHz, states 0, 12, 24 ps | -9.48, -9.53, -9.58 mS | cell in each state |
-| cell pole, states 0, 12, 24 ps | 6.63, 7.75, 8.80 GHz | cell in each state |
-| cell input node, states 0, 12, 24 ps | 4.90, 7.60, 7.67 mS with 400, 386, 359 fF | cell in each state |
-| terminator input node | 6.11 mS, 386 fF | terminator with tap 6 |
+| link coil and its series resistance | 3.22 nH, 8.1 ohm | coil model |
+| cell transconductance at 4 GHz, states 0, 12, 24 ps | -9.51, -9.57, -9.61 mS | cell in each state |
+| cell pole, states 0, 12, 24 ps | 6.60, 7.23, 8.76 GHz | cell in each state |
+| cell input node, states 0, 12, 24 ps | 4.38, 7.47, 7.63 mS with 397, 386, 361 fF | cell in each state |
+| terminator input node | 6.03 mS, 385 fF | terminator with tap 6 |
 | tap 6 transconductance at 4 GHz | -19.7 mS | terminator with tap 6 |
 | summing load at 4 GHz | 134 ohm | terminator with tap 6 |
 | follower gain at 4 GHz, open circuit | 1.17 | terminator with tap 6 |
@@ -254,12 +256,12 @@ The figures of this IP are those of section 4 at tt.
 | band (GHz) | 3.1 to 10.6 | 3.1 to 4.8 |
 | delay range (ps) | 100 to 250 | 0 to 144 in 13 settings |
 | delay resolution (ps) | 12 | 12 |
-| delay variation over the band (%) | 8 | 4.3 (worst setting) |
-| gain (dB) | 3.6 to -35 | 5.7 to 6.0 at 4 GHz over the settings |
-| noise figure (dB) | 14.3 (average) | 16.6 at 4 GHz, setting 12 |
-| input P1dB (dBm) | -9.9 (average) | -32.7 at 4 GHz, setting 12 |
+| delay variation over the band (%) | 8 | 7.5 (worst setting) |
+| gain (dB) | 3.6 to -35 | 5.3 to 5.7 at 4 GHz over the settings |
+| noise figure (dB) | 14.3 (average) | 16.9 at 4 GHz, setting 12 |
+| input P1dB (dBm) | -9.9 (average) | -32.1 at 4 GHz, setting 12 |
 | supply (V) | 1.8 | 1.8 |
-| power (mW) | 58 | 66.4, buffer excluded |
+| power (mW) | 58 | 66.7, buffer excluded |
 
 Both use the same cell, a common-source and common-gate all-pass with switched degeneration. This IP
 trims each cell's gm ratio at every corner from amplitudes and holds the delay flat within its narrower

@@ -386,7 +386,11 @@ Each entry names what failed, its cause and the fix.
   0.255 and 0.118 nH). Fix: switches of 132 fingers (Ron 0.73 to 1.63 ohm), the sections at 0.286 and
   0.132 nH for their larger junctions, the state-0 and state-12 level resistors at 0.48 and 0.40 um, and
   Cg at four 15 um units, since the smaller Ron took the common ratio in state 0 up by 1.6 % (2.015 to
-  2.052 at 16 um; 14.4 um overshot to 1.970 at ss_cold). Figures in README section 2.
+  2.052 at 16 um; 14.4 um overshot to 1.970 at ss_cold). The states' steeper delay slope then took the
+  pulse at ss_cold to 4.60 ps at setting 12 (limit 4), and the link coil moves it against the output
+  stage's share of the noise at ss_hot: 3.35 nH gave 4.60 ps and 14.13 %, 3.25 nH 3.98 ps and 14.68 %,
+  3.15 nH 3.52 ps and 15.23 % (limit 15). The link is at 3.22 nH: 3.83 ps and 14.85 % (`signoff sim` of
+  the pulse and channel benches, commit af545ce). Figures in README section 2.
 
 ## Control block
 
