@@ -181,7 +181,7 @@ The codes found at each corner are listed below.
 
 ## 6. Typical curves
 
-The curves below come from one run of `make curves` (commit 8a984c9) at tt on the extracted cells beside the schematic LNA,
+The curves below come from one run of `make curves` (commit c2cb18c) at tt on the extracted cells beside the schematic LNA,
 bias block, output stage and decode (the same netlist as the channel bench in CI). The generator is
 `plot/curves.tcl`, which reads the tables that the channel and pulse benches write into their run folders.
 
@@ -190,16 +190,17 @@ bias block, output stage and decode (the same netlist as the channel bench in CI
 ![Group delay of the 13 settings](group_delay.png)
 
 Every setting shares the same tilt of S21 over the band, so the spread between settings stays small at
-every frequency. The group delay of each setting varies by 2.3 to 4.3 % over the band at tt.
+every frequency. The group delay of each setting varies by 2.4 to 7.5 % over the band at tt, most at setting 12,
+whose six 24 ps sections rise in delay toward 4.8 GHz.
 
 ![Pulse arrival against setting](pulse_arrival.png)
 
 The pulse is the burst of the pulse rows of section 4: a 4 GHz carrier under a Gaussian envelope with a
 sigma of 0.3 ns, 0.2 mV peak from 50 ohm, its arrival read as the shift of the energy centroid through the
-same zero-phase 3.1 to 4.8 GHz filter at source and load. It lands 2.3 to 3.6 ps after each setting's AC
-group delay. The offset is nearly the same at every setting, so the pulses lie on the line through settings
-0 and 12 within 0.7 ps. These figures hold for a small-signal pulse. Read at the envelope peak, or sent at a
-few millivolts, the pulse lands more than 4 ps late.
+same zero-phase 3.1 to 4.8 GHz filter at source and load. It lands 2.5 to 3.3 ps after each setting's AC
+group delay. The offset grows by 0.8 ps from setting 0 to setting 12, so the pulses lie on the line through
+settings 0 and 12 within 1.5 ps. These figures hold for a small-signal pulse. Read at the envelope peak, or
+sent at a few millivolts, the pulse lands more than 4 ps late.
 
 ![Noise figure at setting 12](noise_figure.png)
 
@@ -216,7 +217,7 @@ with tap 6 is 705.9 by 104.3 um and a tap is 83.6 by 34.3 um.
 
 The beam pattern below comes from the Verilog-A channel model (model/tobttd_channel.va) fitted at tt to
 the block runs of the model bench, four channels at settings 12, 8, 4 and 0 with 2 cm spacing, element 1
-the first to receive at +46 degrees (`make curves-beam` on commit aa9973f, model/plot_beam.tcl). The array gain is
+the first to receive at +46 degrees (`make curves-beam` on commit c2cb18c, model/plot_beam.tcl). The array gain is
 |sum H_n exp(-j w tau_n)|^2 / sum |H_n|^2, so 6.02 dB is the coherent sum of four equal channels.
 
 ![Beam pattern of four channels at a 48 ps step](beam_pattern.png)
