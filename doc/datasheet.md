@@ -181,7 +181,7 @@ The codes found at each corner are listed below.
 
 ## 6. Typical curves
 
-The curves below come from one run of `make curves` (commit c2cb18c) at tt on the extracted cells beside the schematic LNA,
+The curves below come from one run of `make curves` (commit 2ce8b06) at tt on the extracted cells beside the schematic LNA,
 bias block, output stage and decode (the same netlist as the channel bench in CI). The generator is
 `plot/curves.tcl`, which reads the tables that the channel and pulse benches write into their run folders.
 
