@@ -110,7 +110,7 @@ XCgate      gtap     i                          sky130_fd_pr__cap_mim_m3_2     w
 * One switch is on in each state and all three are the same size. Ron is
 * not common to the states all the same: the state-24 arm bypasses L12 in
 * parallel with its 3 ohm of reactance, so that state sees about half of
-* Ron's swing over the corners (0.73 to 1.63 ohm here) while state 0 sees
+* Ron's swing over the corners (about 0.7 to 1.6 ohm here) while state 0 sees
 * all of it. The switches are wide to keep that swing small, and the
 * sections are sized with their junctions. The li1 level resistors (small
 * temperature coefficient) set the three states' levels.

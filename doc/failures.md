@@ -383,7 +383,7 @@ Each entry names what failed, its cause and the fix.
   them to 0.27 dB, but a gate level that holds Ron from the bias block reached only 2.5 to 3 ohm at
   1.62 V, where state 24 follows its arm even less. Switches of 176 fingers narrowed the corners to
   0.19 dB but raised the group delay variation of setting 12 to 15.3 % at ss_hot (drawn, sections at
-  0.255 and 0.118 nH). Fix: switches of 132 fingers (Ron 0.73 to 1.63 ohm), the sections at 0.286 and
+  0.255 and 0.118 nH). Fix: switches of 132 fingers (Ron about 0.7 to 1.6 ohm, scaled from the 440 um figures), the sections at 0.286 and
   0.132 nH for their larger junctions, the state-0 and state-12 level resistors at 0.48 and 0.40 um, and
   Cg at four 15 um units, since the smaller Ron took the common ratio in state 0 up by 1.6 % (2.015 to
   2.052 at 16 um; 14.4 um overshot to 1.970 at ss_cold). The states' steeper delay slope then took the
